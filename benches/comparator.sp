@@ -1,0 +1,135 @@
+comparator testbench, decision time, hysteresis, power and reset
+* ======================================================================
+* comparator.sp        Comparator with its dac_ctrl and ls_down loads
+* ======================================================================
+
+.param period=390.625n
+.param vcm=1.5
+
+* ----------------------------------------------------------------------
+* Supplies, bias and clocks
+* ----------------------------------------------------------------------
+
+VDD    vdd    0  {vdd}
+VDDC   vddc   0  {vdd}
+VDDL   vddl   0  {vddl}
+VSS    vss    0  0
+
+* VBN from the contract reference device
+IBN    vddc   vbn  10u
+XMBN   vbn    vbn  vss  vss  sg13_hv_nmos w=5u l=2u
+
+* strobe high in phase 1, first rise at 50 ns
+VSTRB  strbs  0  pulse(0 {vdd} 50n 1n 1n {period/2-1n} {period})
+VSTRBB strbbs 0  pulse({vdd} 0 50n 1n 1n {period/2-1n} {period})
+RSTRB  strbs  strb   1k
+RSTRBB strbbs strbb  1k
+
+* delayed phase 2 for the dac_ctrl load
+VP2D   p2ds   0  pulse(0 {vdd} 250n 1n 1n {period/2-10n} {period})
+VP2DB  p2dbs  0  pulse({vdd} 0 250n 1n 1n {period/2-10n} {period})
+RP2D   p2ds   phi2d  1k
+RP2DB  p2dbs  phi2db 1k
+
+* reset released in phase 2 of the first cycle
+VRST   rsts   0  pwl(0 0 300n 0 301n {vdd})
+RRST   rsts   rstb  1k
+
+* ----------------------------------------------------------------------
+* Input, OTA B outputs through 1 kOhm
+* ----------------------------------------------------------------------
+
+* -1 mV, +1 mV and -1 mV for the decision cycles, then a ramp up and down
+VDIFF  vd     0  pwl(0 -1m 700n -1m 701n 1m 1100n 1m 1101n -1m
++                    1500n -3m 13.2u 3m 24.9u -3m)
+BINP   inps   0  v={vcm}+v(vd)/2
+BINN   inns   0  v={vcm}-v(vd)/2
+RINP   inps   inp  1k
+RINN   inns   inn  1k
+XCINP  inp    vss  cap_cmim w=5.77u l=5.77u
+XCINN  inn    vss  cap_cmim w=5.77u l=5.77u
+
+* ----------------------------------------------------------------------
+* Comparator and its loads
+* ----------------------------------------------------------------------
+
+XCMP   vdd vss inp inn strb strbb rstb vbn d db  comparator
+XDAC   vddc vss d db phi2d phi2db dp dpb dn dnb  dac_ctrl
+XLD    vddc vddl vss d dout  ls_down
+XC1    dp     vss  cap_cmim w=11.5u l=11.5u
+XC2    dpb    vss  cap_cmim w=11.5u l=11.5u
+XC3    dn     vss  cap_cmim w=11.5u l=11.5u
+XC4    dnb    vss  cap_cmim w=11.5u l=11.5u
+XC5    dout   vss  cap_cmim w=25.8u l=25.8u
+
+.option method=gear reltol=1e-4
+.csparam supply={vdd}
+.csparam logic={vddl}
+
+* ----------------------------------------------------------------------
+* Run and figures
+* ----------------------------------------------------------------------
+
+.control
+tran 0.5n 25u
+let mid  = supply/2
+let high = 0.9*supply
+let low  = 0.1*supply
+
+* D through reset, while the latch decides D = 0, and up to the next strobe
+meas tran reset_d_v min v(d) from=50n to=435n
+
+* decision for -1 mV, +1 mV, -1 mV; D settled to 10 % of the supply
+meas tran tdec1 trig v(strb) val=$&mid td=400n  rise=1 targ v(d) val=$&low  td=400n  fall=1
+meas tran tdec2 trig v(strb) val=$&mid td=800n  rise=1 targ v(d) val=$&high td=800n  rise=1
+meas tran tdec3 trig v(strb) val=$&mid td=1200n rise=1 targ v(d) val=$&low  td=1200n fall=1
+compose decisions values $&tdec1 $&tdec2 $&tdec3
+let decision_ns = 1e9*vecmax(decisions)
+
+* thresholds on the slow ramp, 0.2 mV a cycle
+meas tran tup   when v(d)=$&mid td=1500n rise=1
+meas tran tdown when v(d)=$&mid td=13.2u fall=1
+meas tran vup   find v(vd) at=tup
+meas tran vdown find v(vd) at=tdown
+let hysteresis_mv = 1e3*(vup - vdown)
+let offset_mv = 1e3*(vup + vdown)/2
+
+* loads: DOUT through ls_down, DAC lines after phi2d (cycle 2, D = 1)
+let lmid = logic/2
+meas tran doutr trig v(d) val=$&mid td=800n  rise=1 targ v(dout) val=$&lmid td=800n  rise=1
+meas tran doutf trig v(d) val=$&mid td=1200n fall=1 targ v(dout) val=$&lmid td=1200n fall=1
+compose doutdelays values $&doutr $&doutf
+let dout_delay_ns = 1e9*vecmax(doutdelays)
+meas tran dpr  trig v(phi2d) val=$&mid td=1000n rise=1 targ v(dp)  val=$&mid td=1000n rise=1
+meas tran dpbf trig v(phi2d) val=$&mid td=1000n rise=1 targ v(dpb) val=$&mid td=1000n fall=1
+meas tran dpf  trig v(phi2d) val=$&mid td=1200n fall=1 targ v(dp)  val=$&mid td=1200n fall=1
+meas tran dpbr trig v(phi2d) val=$&mid td=1200n fall=1 targ v(dpb) val=$&mid td=1200n rise=1
+compose dacdelays values $&dpr $&dpbf $&dpf $&dpbr
+let dac_delay_ns = 1e9*vecmax(dacdelays)
+meas tran dnidle find v(dn) at=1180n
+
+* kickback through the 1 kOhm sources, over the decision cycles
+let kick = abs(v(inp) - v(inps))
+meas tran kickpeak max kick from=400n to=1.6u
+let kickback_mv = 1e3*kickpeak
+let kickdiff = abs(v(inp) - v(inn) - v(vd))
+meas tran kickdiffpeak max kickdiff from=400n to=1.6u
+let kickback_diff_mv = 1e3*kickdiffpeak
+
+* comparator supply alone, four cycles that toggle D
+meas tran icmp avg i(VDD) from=440.625n to=1.953125u
+let power_uw = -1e6*icmp*supply
+
+echo "decision_ns = $&decision_ns"
+echo "hysteresis_mv = $&hysteresis_mv"
+echo "offset_mv = $&offset_mv"
+echo "power_uw = $&power_uw"
+echo "reset_d_v = $&reset_d_v"
+echo "dout_delay_ns = $&dout_delay_ns"
+echo "dac_delay_ns = $&dac_delay_ns"
+echo "kickback_mv = $&kickback_mv"
+echo "kickback_diff_mv = $&kickback_diff_mv"
+rusage time
+.endc
+
+.end

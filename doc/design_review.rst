@@ -1,0 +1,103 @@
+.. ======================================================================
+.. design_review.rst    Review findings of the modulator plan
+.. ======================================================================
+
+=====================================
+Design review of the bridge modulator
+=====================================
+
+1. Findings
+===========
+
+The plan was reviewed before any circuit was drawn, by hand calculation
+and by behavioural runs of the loop equations. A second set of cases was
+raised against the plan later, and each was checked against the built
+circuit where one existed. The table below lists every finding, its
+severity, the fix taken and the sign-off row or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The search held OFS_EN low until the end, so every trial code saw
+       the same untrimmed input and a 0 V bridge ended at code 0 or 15.
+     - serious
+     - OFS_EN rises with the first trial code and stays high.
+     - calibration_typical at 0 V, logic self-check at 0 V and +0.1 V
+   * - R2
+     - A positive-count rule truncates, so the residual spans 0 to
+       53 mV and reaches 65 to 70 mV with the estimate's error.
+     - serious
+     - The accumulator starts at +7 of 272 counts and each trial waits
+       4 cycles before counting.
+     - calibration_typical, calibration, logic self-check at +93 mV
+   * - R3
+     - With no mismatch at zero input the SR latch can rest at its
+       symmetric point, so DOUT sits at mid-level and the loop is dead.
+     - serious
+     - Reset sets the SR latch (D = 1). Every whole-modulator bench fails
+       on a DOUT sample between 20 % and 80 % of VDDL.
+     - transfer_typical and transfer at vin = 0, tests of
+       bridgeadc.sample_bits
+   * - R4
+     - OTA A flicker noise was missing from the SNDR budget. A pair
+       sized only for offset adds about 1e-9 V^2 in band.
+     - serious
+     - Input devices of about 170 um^2 and long current sources, held to
+       70 nV/rtHz differential at 1 kHz. The .noise figure is printed.
+     - ota1_dc.noise_nv_1k, sndr (model, not built yet)
+   * - R5
+     - The CPU budget was 3.6 times too small, so the locked rows would
+       need about 80 minutes on 8 cores.
+     - serious
+     - The whole modulator is held to 3 CPU-s a cycle, measured before
+       corner work. Long benches allow 60 minutes and faults aim at
+       block rows.
+     - CPU times recorded in the README
+   * - R6
+     - OTA A offset reaches the input times (Cs + Cd + Ca) / Cs, about
+       2.4, so a 2 mV sigma breaks the DC budget.
+     - moderate
+     - OTA A offset sigma of at most 1 mV, and the budget carries the
+       factor.
+     - transfer_mismatch
+   * - R7
+     - A 20-cycle lead-in is shorter than start-up, and a failed
+       operating point silently turns into a transient one.
+     - moderate
+     - A 40-cycle lead-in, .nodeset on the OTA outputs, and a bench
+       that fails when its log shows the transient fallback.
+     - transfer rows, tests of bridgeadc.op_fell_back
+   * - R8
+     - At 3.6 V every device across the whole supply exceeds the kit's
+       3.3 V drain-source rating.
+     - moderate
+     - Devices across the supply use lengths above the minimum. Peak
+       terminal voltages at ff_cold are reported and the datasheet
+       states the overstress.
+     - not built yet (listed in signoff/pending)
+   * - R9
+     - Nothing set the common mode of either OTA's summing nodes. The
+       DAC bottom plates were only shorted in phase 1, so any level was
+       an equilibrium.
+     - serious
+     - Both integrators put the DAC bottom plates on VCM in phase 1, and
+       the offset array's plates sit on VCM whenever they are not on a
+       reference. The start-up bench also tracks the first
+       integrator's summing-node common mode.
+     - startup
+   * - R10
+     - OTA A phase margin was budgeted in phase 2 only. In phase 1 the
+       feedback factor rises to about 0.93 and the margin can fall
+       below 60 degrees.
+     - moderate
+     - ota1_loop and ota2_loop close the loop in both phase
+       configurations, each with its own switched load, and report the
+       lower margin.
+     - ota1_phase_margin, ota2_phase_margin and their common-mode rows
