@@ -20,7 +20,7 @@ all: cosim
 # ----------------------------------------------------------------------
 
 convert: cosim
-	$(SIGNOFF) sim signoff/modulator.toml transfer --corner tt --at vin=$(VIN)
+	$(SIGNOFF) sim signoff/modulator.toml transfer --corner tt --samples 0 --at vin=$(VIN)
 
 ofs-sweep:
 	$(SIGNOFF) sim signoff/modulator.toml ofs_sweep --corner tt

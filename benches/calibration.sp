@@ -43,14 +43,14 @@ acal_out [done_d en_d c3_d c2_d c1_d c0_d] [done_o en_o c3_o c2_o c1_o c0_o]
 .model to_analog dac_bridge (out_low=0 out_high={vddl} out_undef={vddl/2} t_rise=1n t_fall=1n)
 
 ren    en_o  ofs_en 1k
-rc3    c3_o  c3  1k
-rc2    c2_o  c2  1k
-rc1    c1_o  c1  1k
-rc0    c0_o  c0  1k
+rc3    c3_o  code3 1k
+rc2    c2_o  code2 1k
+rc1    c1_o  code1 1k
+rc0    c0_o  code0 1k
 rdone  done_o done 1k
 cdone  done  0   50f
 
-xdut   vdd 0 vddl inp inn vrefp vcm vrefn ibias clk rst_n ofs_en c3 c2 c1 c0 dout
+xdut   vdd 0 vddl inp inn vrefp vcm vrefn ibias clk rst_n ofs_en code3 code2 code1 code0 dout
 +      modulator
 cdout  dout  0  0.5p
 
@@ -61,11 +61,11 @@ cdout  dout  0  0.5p
 .tran 1n {ncycles*per + per/2} 0 20n
 
 .control
-save v(clk) v(dout) v(ofs_en) v(c3) v(c2) v(c1) v(c0) v(done)
+save v(clk) v(dout) v(ofs_en) v(code3) v(code2) v(code1) v(code0) v(done)
 run
 rusage cputime
 set wr_singlescale
 set wr_vecnames
-wrdata bits.txt v(clk) v(dout) v(ofs_en) v(c3) v(c2) v(c1) v(c0) v(done)
+wrdata bits.txt v(clk) v(dout) v(ofs_en) v(code3) v(code2) v(code1) v(code0) v(done)
 .endc
 .end

@@ -20,7 +20,8 @@ xclk   vdd 0 clkh phi1 phi1b phi1d phi1db phi2 phi2b phi2d phi2db strb strbb
 xbias  vdd 0 ibias vbn vbnc vbp vbpc bias
 
 * ----------------------------------------------------------------------
-* Bridge at zero input, D toggling at the rise of each phase 1
+* Bridge at zero input, D toggling 40 ns into each phase 1, after phi2d
+* has fallen, as the comparator does after its strobe
 * ----------------------------------------------------------------------
 
 vbrp   brp  0   {vdd/2}
@@ -28,9 +29,9 @@ rbrp   brp  inp 1k
 vbrn   brn  0   {vdd/2}
 rbrn   brn  inn 1k
 
-vd     ds   0   pulse(0 {vdd} {per/2+3n} 1n 1n {per-1n} {2*per})
+vd     ds   0   pulse(0 {vdd} {per/2+40n} 1n 1n {per-1n} {2*per})
 rd     ds   d   1k
-vdb    dbs  0   pulse({vdd} 0 {per/2+3n} 1n 1n {per-1n} {2*per})
+vdb    dbs  0   pulse({vdd} 0 {per/2+40n} 1n 1n {per-1n} {2*per})
 rdb    dbs  db  1k
 xdac   vdd 0 d db phi2d phi2db dp dpb dn dnb dac_ctrl
 

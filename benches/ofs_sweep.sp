@@ -1,7 +1,7 @@
 * ofs_sweep.sp         Offset array code sweep in the first integrator
 * ======================================================================
 * D toggles every cycle, so the DAC adds no net charge over two cycles
-* and the drift of x1 over four cycles is the array's correction plus
+* and the drift of x1 over two cycles is the array's correction plus
 * the integrator's own offset. The correction referred to the input is
 * minus the drift per cycle over g1 = 0.25. Codes 0 to 15 run with
 * OFS_EN high, then one run with OFS_EN low and code 15.
@@ -22,9 +22,9 @@ rbrp   brp  inp 1k
 vbrn   brn  0   {vdd/2}
 rbrn   brn  inn 1k
 
-vd     ds   0   pulse(0 {vdd} {per/2+3n} 1n 1n {per-1n} {2*per})
+vd     ds   0   pulse(0 {vdd} {per/2+40n} 1n 1n {per-1n} {2*per})
 rd     ds   d   1k
-vdb    dbs  0   pulse({vdd} 0 {per/2+3n} 1n 1n {per-1n} {2*per})
+vdb    dbs  0   pulse({vdd} 0 {per/2+40n} 1n 1n {per-1n} {2*per})
 rdb    dbs  db  1k
 xdac   vdd 0 d db phi2d phi2db dp dpb dn dnb dac_ctrl
 
@@ -60,14 +60,14 @@ xint2  vdd 0 x1p x1n vrefp vrefn vcm x2p x2n vbn vbnc vbp vbpc
 + v(xint1.sump)=1.5 v(xint1.sumn)=1.5 v(xint2.sump)=1.5 v(xint2.sumn)=1.5
 + v(xint1.xota.cmc)=0.88 v(xint2.xota.cmc)=0.92
 
-.tran 1n 2.4u 0 10n
+.tran 1n 1.5u 0 10n
 
 .control
 save v(x1p) v(x1n)
 let corr = vector(17)
 let k = 0
-while k < 17
-  if k < 16
+while k lt 17
+  if k lt 16
     alterparam code = $&k
     alterparam en = 1
   else
@@ -78,23 +78,27 @@ while k < 17
   run
   let x1 = v(x1p) - v(x1n)
   meas tran xa find x1 at=683.59375n
-  meas tran xb find x1 at=2246.09375n
-  let corr[k] = -1000 * (xb - xa) / 4 / 0.25
+  meas tran xb find x1 at=1464.84375n
+  let corr[k] = -1000 * (xb - xa) / 2 / 0.25
   destroy all
   let k = k + 1
 end
 rusage cputime
 
-* correction per code, steps and the disabled array
+* correction per code, steps between codes and the disabled array
+let code0 = corr[0]
+let code7 = corr[7]
+let code8 = corr[8]
+let code15 = corr[15]
 let steps = corr[1,15] - corr[0,14]
 let step_min = vecmin(steps)
 let step_max = vecmax(steps)
 let span = corr[15] - corr[0]
 let disabled = abs(corr[16])
-echo "corr_code0_mv = $&corr[0]"
-echo "corr_code7_mv = $&corr[7]"
-echo "corr_code8_mv = $&corr[8]"
-echo "corr_code15_mv = $&corr[15]"
+echo "corr_code0_mv = $&code0"
+echo "corr_code7_mv = $&code7"
+echo "corr_code8_mv = $&code8"
+echo "corr_code15_mv = $&code15"
 echo "step_min_mv = $&step_min"
 echo "step_max_mv = $&step_max"
 echo "span_mv = $&span"

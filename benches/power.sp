@@ -36,18 +36,21 @@ cdout  dout  0  0.5p
 .tran 1n 9.4u 0 20n
 
 .control
-save i(vsup) i(vsupl) v(clk) v(dout)
+save i(vsup) i(vsupl) v(clk) v(dout) v(vdd) v(vddl)
 run
 rusage cputime
 meas tran ivdd  avg i(vsup)  from=3.125u to=9.375u
 meas tran ivddl avg i(vsupl) from=3.125u to=9.375u
-let vdd_v = v(vdds)[0]
-let vddl_v = v(vddls)[0]
+let vdd_v = v(vdd)[0]
+let vddl_v = v(vddl)[0]
 let total = -1000 * (vdd_v * ivdd + vddl_v * ivddl)
 let vdd_mw = -1000 * vdd_v * ivdd
 let vddl_mw = -1000 * vddl_v * ivddl
 echo "total_mw = $&total"
 echo "vdd_mw = $&vdd_mw"
 echo "vddl_mw = $&vddl_mw"
+set wr_singlescale
+set wr_vecnames
+wrdata bits.txt v(clk) v(dout)
 .endc
 .end

@@ -13,10 +13,9 @@
 .param per=390.625n
 .param ramp=1u
 
-vsup   vdds  0      pwl(0 0 {ramp} {vdd})
-rsup   vdds  vdd    0.5
-vsupl  vddls 0      pwl(0 0 {ramp} {vddl})
-rsupl  vddls vddl   2
+* ideal supplies, as in supplies.inc
+vsup   vdd   0      pwl(0 0 {ramp} {vdd})
+vsupl  vddl  0      pwl(0 0 {ramp} {vddl})
 vrefp  refp  0      pwl(0 0 {ramp} 2.0)
 rrefp  refp  vrefp  50
 vrefc  refc  0      pwl(0 0 {ramp} 1.5)

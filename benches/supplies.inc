@@ -1,16 +1,19 @@
 * supplies.inc         Supplies, reference, bias current and clock
 * ======================================================================
-* Each source has the output impedance of a real driver: 0.5 Ohm on VDD,
-* 2 Ohm on VDDL, 50 Ohm on each reference line, 10 MOhm across the bias
-* current, 100 Ohm and 1 ns edges on the clock. Phase 1 follows CLK high,
-* and the first rising edge comes half a period in.
+* Each signal source has the output impedance of a real driver: 50 Ohm on
+* each reference line, 10 MOhm across the bias current, 100 Ohm and 1 ns
+* edges on the clock. Phase 1 follows CLK high, and the first rising edge
+* comes half a period in.
+*
+* The supplies are ideal sources, standing for a regulated supply with its
+* bypass. With 0.5 Ohm on VDD and 2 Ohm on VDDL, with or without 1 nF of
+* bypass, ngspice stopped with a time step too small on a supply node
+* every few tens of cycles.
 
 .param per=390.625n
 
-vsup   vdds  0      {vdd}
-rsup   vdds  vdd    0.5
-vsupl  vddls 0      {vddl}
-rsupl  vddls vddl   2
+vsup   vdd   0      {vdd}
+vsupl  vddl  0      {vddl}
 
 vrefp  refp  0      2.0
 rrefp  refp  vrefp  50

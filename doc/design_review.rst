@@ -71,16 +71,20 @@ severity, the fix taken and the sign-off row or test that covers it.
      - A 20-cycle lead-in is shorter than start-up, and a failed
        operating point silently turns into a transient one.
      - moderate
-     - A 40-cycle lead-in, .nodeset on the OTA outputs, and a bench
-       that fails when its log shows the transient fallback.
+     - A 40-cycle lead-in, a defined start on the OTA outputs, summing
+       nodes and CMFB nodes, and a bench that fails when its log shows
+       the transient fallback. The start is set with .ic, because
+       .nodeset left the summing nodes, which have no DC path, without
+       a solution.
      - transfer rows, tests of bridgeadc.op_fell_back
    * - R8
      - At 3.6 V every device across the whole supply exceeds the kit's
        3.3 V drain-source rating.
      - moderate
-     - Devices across the supply use lengths above the minimum. Peak
-       terminal voltages at ff_cold are reported and the datasheet
-       states the overstress.
+     - Every device with the whole supply across a junction or its
+       gate uses a length of 0.5 um or more. The report of peak
+       terminal voltages at ff_cold and the datasheet's statement of
+       the overstress are not built yet.
      - not built yet (listed in signoff/pending)
    * - R9
      - Nothing set the common mode of either OTA's summing nodes. The

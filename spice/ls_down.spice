@@ -9,7 +9,7 @@
 XMPA   AB    A     VDD   VDD   sg13_hv_pmos w=4u   l=0.5u   $ drives the wide output gates; whole supply
 XMNA   AB    A     VSS   VSS   sg13_hv_nmos w=2u   l=0.5u   $ same
 
-XMPY   Y     AB    VDDL  VDDL  sg13_hv_pmos w=16u  l=0.4u   $ 1 pF with 1.08 V of drive at slow and cold
-XMNY   Y     AB    VSS   VSS   sg13_hv_nmos w=2u   l=0.45u  $ full VDD drive, sees only VDDL across it
+XMPY   Y     AB    VDDL  VDDL  sg13_hv_pmos w=16u  l=0.5u   $ 1 pF with 1.08 V of drive at slow and cold; gate swings VDD
+XMNY   Y     AB    VSS   VSS   sg13_hv_nmos w=2u   l=0.5u   $ full VDD drive; VDD on its gate
 
 .ends ls_down

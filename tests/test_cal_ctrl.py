@@ -52,13 +52,13 @@ def test_verilator_lint():
     assert result.returncode == 0, result.stderr
 
 
-def test_cosim_demo():
+def test_cosim_fixed_pattern():
     tool("verilator")
     build = subprocess.run(["make", "-f", str(ROOT / "mk" / "logic.mk"), "cosim"],
                            cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert build.returncode == 0, build.stdout[-2000:] + build.stderr[-2000:]
 
-    result = subprocess.run([tool("ngspice"), "-b", "benches/cosim_demo.sp"],
+    result = subprocess.run([tool("ngspice"), "-b", "tests/cases/cal_ctrl_cosim.sp"],
                             cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     assert re.search(r"^final_code = 10$", result.stdout, re.MULTILINE), result.stdout[-2000:]

@@ -21,6 +21,14 @@ from bridgeadc.bitstream import (  # noqa: E402
     sample_bits,
     sinc2_mean,
 )
+from bridgeadc.settling import settle_time, step_settling  # noqa: E402
+from bridgeadc.stress import (  # noqa: E402
+    flatten,
+    peak_terminal_voltages,
+    read_raw,
+    read_subcircuits,
+    top_instance,
+)
 
 TIME  = "time"
 CLK   = "v(clk)"
@@ -43,12 +51,15 @@ CAL_READOUT      = 64
 # Inputs
 # ----------------------------------------------------------------------------
 
-def load_run(directory):
-    directory = Path(directory)
-    log = directory / "run.log"
+def check_log(directory):
+    log = Path(directory) / "run.log"
     if log.exists() and op_fell_back(log.read_text(errors="replace")):
         raise MeasurementError(f"{log}: operating point fell back to a transient operating point")
-    return read_columns(directory / "bits.txt", required=(TIME, CLK, DOUT))
+
+
+def load_run(directory, name="bits.txt", required=(TIME, CLK, DOUT)):
+    check_log(directory)
+    return read_columns(Path(directory) / name, required=required)
 
 
 def supply(columns, vddl):
@@ -126,6 +137,88 @@ def calibration(columns, arguments):
         print_figure("final_code", sum(8 >> bit for bit, level in enumerate(levels) if level > vddl / 2))
 
 
+def levels(columns, arguments):
+    vddl = supply(columns, arguments.vddl)
+    bits = sample_bits(columns[TIME], columns[CLK], columns[DOUT], vddl)
+    print_figure("dout_samples", bits.size)
+
+
+# Step bench: the first integrator's outputs and phase 2
+PHI2 = "v(phi2)"
+X1P  = "v(x1p)"
+X1N  = "v(x1n)"
+STEP_TOLERANCE = 5e-4
+
+
+def settling(columns, arguments):
+    diff = columns[X1P] - columns[X1N]
+    worst, phases = step_settling(columns[TIME], columns[PHI2], diff, tolerance=STEP_TOLERANCE)
+    print_figure("settle_ns", worst * 1e9)
+    print_figure("step_mv", min(abs(step) for _, step, _ in phases) * 1e3)
+    print_figure("phases", len(phases))
+
+
+# Start-up bench: bias lines and common modes, sampled at the end of phase 1
+STARTUP_LINES = {
+    "vbn": "v(xdut.vbn)",
+    "vbp": "v(xdut.vbp)",
+    "x1p": "v(xdut.x1p)", "x1n": "v(xdut.x1n)",
+    "x2p": "v(xdut.x2p)", "x2n": "v(xdut.x2n)",
+    "s1p": "v(xdut.xint1.sump)", "s1n": "v(xdut.xint1.sumn)",
+}
+BIAS_TOLERANCE = 0.01      # of the gate drive from its rail
+CM_TOLERANCE   = 0.010     # V
+
+
+def startup(columns, arguments):
+    if arguments.vdd is None:
+        raise MeasurementError("the supply is unknown: set SIGNOFF_VDD or give --vdd")
+    vddl = supply(columns, arguments.vddl)
+    time = columns[TIME]
+    edges = falling_edges(time, columns[CLK], vddl / 2)
+    if edges.size < 8:
+        raise MeasurementError(f"only {edges.size} falling clock edges")
+    sample = {name: np.interp(edges, time, columns[STARTUP_LINES[name]]) for name in STARTUP_LINES}
+    series = {
+        "vbn": sample["vbn"],
+        "vdd-vbp": arguments.vdd - sample["vbp"],
+        "x1 common mode": 0.5 * (sample["x1p"] + sample["x1n"]),
+        "x2 common mode": 0.5 * (sample["x2p"] + sample["x2n"]),
+        "int1 summing common mode": 0.5 * (sample["s1p"] + sample["s1n"]),
+    }
+    tolerances = {
+        "vbn": BIAS_TOLERANCE * abs(series["vbn"][-1]),
+        "vdd-vbp": BIAS_TOLERANCE * abs(series["vdd-vbp"][-1]),
+        "x1 common mode": CM_TOLERANCE,
+        "x2 common mode": CM_TOLERANCE,
+        "int1 summing common mode": CM_TOLERANCE,
+    }
+    settled, slowest = settle_time(edges, series, tolerances)
+    print_figure("settle_us", settled * 1e6)
+    print(f"bridgeadc startup: the last line to settle is {slowest}", file=sys.stderr)
+    for name in series:
+        print_figure(name.replace(" ", "_").replace("-", "_minus_") + "_v", series[name][-1])
+
+
+# Stress bench: every MOS device of the modulator instance
+STRESS_INSTANCE = "xdut"
+
+
+def stress(arguments):
+    directory = Path(arguments.dir)
+    check_log(directory)
+    deck = (directory / "run.sp").read_text()
+    cells = directory / "cells.spice"
+    subcircuits = read_subcircuits(deck, cells.read_text() if cells.exists() else "")
+    cell, nets = top_instance(deck, STRESS_INSTANCE)
+    devices = flatten(subcircuits, cell, nets, STRESS_INSTANCE)
+    peaks = peak_terminal_voltages(read_raw(directory / "stress.raw"), devices)
+    for key, (value, name) in peaks.items():
+        print_figure(f"peak_{key}_v", value)
+        print(f"bridgeadc stress: peak |{key.upper()}| of {value:.3f} V on {name}", file=sys.stderr)
+    print_figure("devices", len(devices))
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -152,6 +245,25 @@ def main(argv=None):
                                     help="reset release in s when bits.txt has no v(rst_n)")
     calibration_parser.set_defaults(run=calibration)
 
+    levels_parser = commands.add_parser("levels", parents=[common],
+                                        help="DOUT samples only: fails on a mid-level sample")
+    levels_parser.set_defaults(run=levels)
+
+    settling_parser = commands.add_parser("settling", parents=[common],
+                                          help="worst phase-2 settling of the first integrator")
+    settling_parser.set_defaults(run=settling, data="step.txt", required=(TIME, PHI2, X1P, X1N))
+
+    startup_parser = commands.add_parser("startup", parents=[common],
+                                         help="time to settled bias lines and common modes")
+    startup_parser.add_argument("--vdd", type=float, default=environment_value("SIGNOFF_VDD"),
+                                help="analog supply in V (default $SIGNOFF_VDD)")
+    startup_parser.set_defaults(run=startup, data="startup.txt",
+                                required=(TIME, CLK) + tuple(STARTUP_LINES.values()))
+
+    stress_parser = commands.add_parser("stress", parents=[common],
+                                        help="peak MOS terminal voltages of the modulator")
+    stress_parser.set_defaults(run=None)
+
     arguments = parser.parse_args(argv)
     if not arguments.dir:
         parser.error("SIGNOFF_DIR is not set and --dir is not given")
@@ -159,7 +271,12 @@ def main(argv=None):
         parser.error("SIGNOFF_VIN is not set and --vin is not given")
 
     try:
-        arguments.run(load_run(arguments.dir), arguments)
+        if arguments.command == "stress":
+            stress(arguments)
+            return 0
+        data = getattr(arguments, "data", "bits.txt")
+        required = getattr(arguments, "required", (TIME, CLK, DOUT))
+        arguments.run(load_run(arguments.dir, data, required), arguments)
     except (MeasurementError, OSError) as error:
         print(f"bridgeadc {arguments.command}: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,6 @@
-cosim_demo: cal_ctrl through d_cosim with analog bridges
+cal_ctrl through d_cosim on a fixed DOUT pattern
 * ============================================================================
-* cosim_demo.sp    cal_ctrl d_cosim demonstration with bridges
+* cal_ctrl_cosim.sp    cal_ctrl in d_cosim on a fixed DOUT pattern
 * ============================================================================
 
 * ----------------------------------------------------------------------------

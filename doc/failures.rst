@@ -1,0 +1,145 @@
+.. ======================================================================
+.. failures.rst    Design failures met while building the modulator
+.. ======================================================================
+
+========================
+Design failures and fixes
+========================
+
+Each entry is a failure met while building the first cut at the typical
+corner, with its cause and the fix taken. Figures are from schematic
+runs with the kit's models unless an entry says otherwise.
+
+Whole modulator
+===============
+
+Operating point with .nodeset on the summing nodes
+   *Failure:* the operating point of the integrators came out as NaN
+   with .nodeset on the OTA outputs, summing nodes and CMFB nodes.
+   *Cause:* the summing nodes have no DC path at all (only capacitors
+   and open switches reach them), so the solver has nothing to pull them
+   to once the .nodeset is released.
+   *Fix:* every bench that holds an integrator sets the OTA outputs,
+   summing nodes and CMFB control nodes with .ic. The initial
+   conditions are held through the operating point and released at the
+   first time step.
+
+Time step too small at the start of phase 1
+   *Failure:* the transfer bench stopped after 15 to 90 cycles with
+   "Timestep too small", naming the supply node, or a reference line
+   once the supplies were ideal. The stop came about 18 ns after the
+   rising clock edge, as phase 1 and the strobe start, and moved to
+   another cycle with any change of options or input.
+   *Cause:* not found. The stop needs D to change: with the strobe held
+   low, or with the DOUT stage held, the same run went on. Neither the
+   sparse solver in place of KLU, nor trapezoidal integration, nor
+   rshunt, nor itl4 = 50, nor gmin = 1e-10 removed it; 1 nF of supply
+   bypass and ideal supplies only moved it.
+   *Fix:* reltol = 1e-4 with gear integration and a 20 ns maximum step,
+   as the tool notes advise for SG13G2 MOS. Every whole-modulator run
+   since then has finished; a 50 ns maximum step still stopped once.
+   The supplies are ideal sources in the benches. The cost is CPU time,
+   recorded in the README.
+
+Settling bench toggled D inside phase 2
+   *Failure:* the first int1_step run reported a 756 mV step and no
+   settling within phase 2.
+   *Cause:* the bench's D source switched 3 ns after the rising clock
+   edge, before phi2d fell, so the DAC moved charge at the end of every
+   phase 2.
+   *Fix:* D switches 40 ns into phase 1, after phi2d has fallen, as the
+   comparator's SR latch does after the strobe.
+
+Comparator
+==========
+
+SR latch driven from unequal loads
+   *Failure:* the comparator showed an offset in its block bench with no
+   mismatch.
+   *Cause:* the SR latch gates loaded the two regenerative nodes
+   differently, so the latch resolved one way earlier.
+   *Fix:* equal inverters on both latch nodes feed the SR latch, and the
+   latch now shows less than 0.2 mV of hysteresis at typical.
+
+Clock generator
+===============
+
+Gap between the phases too short at the fast corner
+   *Failure:* the non-overlap gap fell below 3 ns at ff_cold.
+   *Cause:* each start gate waited for the other branch's early tap,
+   not for the slow edge of the 1 pF phase line itself.
+   *Fix:* each start gate waits for the other branch's delayed phase
+   line, with 50 fF on the start node and a weak pull-up; the gap is
+   6.6 ns at typical and 4.27 ns at ff_cold.
+
+Phase 2 ended before the strobe at fast corners
+   *Failure:* phase 2 was cut short by the clock edge, leaving less than
+   the planned 190 ns.
+   *Fix:* the phase-2 start gate's pull-down on CLK is a long, weak device
+   (0.5u/5u), so phase 2 stays open a little after CLK rises.
+
+Operating point of the clock generator
+   *Failure:* the operating point did not converge.
+   *Cause:* the two start gates close a loop through both branches, a
+   latch with two stable states and no hint for the solver.
+   *Fix:* a .nodeset inside the cell guesses phase 2 open; the solver
+   still finds phase 1 when CLK starts high.
+
+Level shifter
+=============
+
+Level shifter larger than needed
+   *Failure:* the first level shifter used more devices than its delay
+   needed and slowed the clock path.
+   *Fix:* a six-device cross-coupled shifter with an input inverter at
+   VDDL; 3.7 ns at typical and 7.0 ns at the slowest corner.
+
+OTAs and bias
+=============
+
+Open-loop DC bench ran away
+   *Failure:* the open-loop gain bench of OTA A railed its outputs.
+   *Cause:* with a gain near 87 dB, microvolts of offset saturate an
+   open loop.
+   *Fix:* a slow servo through a large resistor and capacitor holds the
+   output at the swept level, and the gain is read from the small-signal
+   response inside the servo's band.
+
+Flicker noise above 70 nV/rtHz
+   *Failure:* the first OTA A pair gave more than 70 nV/rtHz at 1 kHz.
+   *Fix:* the input pair grew to 300u/1.5u (about 450 um^2 a device);
+   47 nV/rtHz at typical and 58.7 nV/rtHz at ss_hot.
+
+CMFB node leaking in the loop bench
+   *Failure:* the common-mode loop bench drifted over the run.
+   *Cause:* the bench's AC break element left the CMFB control node with
+   a leakage path.
+   *Fix:* the bench holds each CMFB control node at its operating level
+   through 1 GOhm, which the loop overrides at every frequency of
+   interest.
+
+PMOS bias mirror out of saturation
+   *Failure:* the VBP line sat too close to its mirror's edge at ss_cold.
+   *Fix:* the VBP mirror device was widened.
+
+Output common modes off target
+   *Failure:* the OTA output common modes came out tens of mV away from
+   VCM.
+   *Fix:* the CMFB reference devices were retuned so that CMC sits near
+   0.88 V (OTA A) and 0.92 V (OTA B) with the outputs at VCM.
+
+Bias lines disturbed by switching
+   *Failure:* the bias lines moved with each clock phase.
+   *Fix:* decoupling capacitors on the bias lines inside the bias cell.
+
+Calibration logic
+=================
+
+Verilator warnings stopped the d_cosim build
+   *Failure:* vlnggen stopped on BADVLTPRAGMA and TIMESCALEMOD.
+   *Fix:* every source carries the same timescale and no tool pragma.
+
+Comparison in an ngspice control block
+   *Failure:* a control-block "let" with ">" was read as output
+   redirection.
+   *Fix:* comparisons in control blocks use gt and lt.
