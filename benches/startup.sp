@@ -47,7 +47,9 @@ xdut   vdd 0 vddl inp inn vrefp vcm vrefn ibias clk rst_n ofs_en c3 c2 c1 c0 dou
 +      modulator
 cdout  dout  0  0.5p
 
-.tran 1n 20u 0 20n
+* A 5 ns maximum step: with 20 ns, ngspice stopped with a time step too
+* small during the ramp at ss_cold.
+.tran 1n 20u 0 5n
 
 .control
 save v(clk) v(xdut.vbn) v(xdut.vbp) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.sump) v(xdut.xint1.sumn)

@@ -94,7 +94,8 @@ severity, the fix taken and the sign-off row or test that covers it.
      - Both integrators put the DAC bottom plates on VCM in phase 1, and
        the offset array's plates sit on VCM whenever they are not on a
        reference. The start-up bench also tracks the first
-       integrator's summing-node common mode.
+       integrator's summing-node common mode, which settles at 1.488 V
+       at tt (signoff sim startup, schematic).
      - startup
    * - R10
      - OTA A phase margin was budgeted in phase 2 only. In phase 1 the
@@ -103,5 +104,6 @@ severity, the fix taken and the sign-off row or test that covers it.
      - moderate
      - ota1_loop and ota2_loop close the loop in both phase
        configurations, each with its own switched load, and report the
-       lower margin.
+       lower margin. Phase 1 is the lower one for OTA A: 76.9 degrees
+       against 102.9 in phase 2 at tt (signoff sim ota1_loop, schematic).
      - ota1_phase_margin, ota2_phase_margin and their common-mode rows

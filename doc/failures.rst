@@ -36,10 +36,11 @@ Time step too small at the start of phase 1
    rshunt, nor itl4 = 50, nor gmin = 1e-10 removed it; 1 nF of supply
    bypass and ideal supplies only moved it.
    *Fix:* reltol = 1e-4 with gear integration and a 20 ns maximum step,
-   as the tool notes advise for SG13G2 MOS. Every whole-modulator run
-   since then has finished; a 50 ns maximum step still stopped once.
-   The supplies are ideal sources in the benches. The cost is CPU time,
-   recorded in the README.
+   as the tool notes advise for SG13G2 MOS. With a 50 ns maximum step a
+   transfer run still stopped once, and with 20 ns the start-up bench
+   stopped during the supply ramp at ss_cold, so that bench runs with a
+   5 ns maximum step. The supplies are ideal sources in the benches. The
+   cost is CPU time, recorded in the README.
 
 Settling bench toggled D inside phase 2
    *Failure:* the first int1_step run reported a 756 mV step and no
