@@ -35,6 +35,8 @@ test: cosim
 	$(PYTHON) -m pytest -q tests
 
 signoff: cosim
+	@echo "== signoff/pending"
+	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -51,6 +51,15 @@ Settling bench toggled D inside phase 2
    *Fix:* D switches 40 ns into phase 1, after phi2d has fallen, as the
    comparator's SR latch does after the strobe.
 
+First integrator settling at ss_hot
+   *Failure:* int1_step gave 160.3 ns at ss_hot against the 160 ns
+   limit, after the switches moved to 0.5 um channels.
+   *Cause:* the longer channels raised every transmission gate's
+   resistance by about a tenth, and two gates sit in series with Cs in
+   phase 2.
+   *Fix:* the first integrator's gates grew to 3.5u/7u; 153.1 ns at
+   ss_hot.
+
 Comparator
 ==========
 

@@ -42,7 +42,46 @@ schematic with the kit's junction-area defaults and estimated wire loads.
 No layout exists yet, so no figure is extracted, and no model exists yet.
 Each figure names the `signoff sim` run that produced it.
 
-RESULTS_TABLE
+Every figure below is from the schematic, taken with `signoff sim
+signoff/modulator.toml BENCH --corner CORNER` before the last CI run;
+the CI run's own figures are in build/signoff/modulator/ after
+`make check`. The worst corner is the lowest of tt, ss_hot, ss_cold and
+ff_cold for a minimum and the highest for a maximum.
+
+| row | limit | tt | worst corner | bench |
+|---|---|---|---|---|
+| transfer_typical, sinc2 mean error at -0.5, 0, +0.5 V | at most 0.01 | 0 | (tt only) | transfer |
+| transfer, sinc2 mean error | at most 0.02 | 0 | 0 (ss_hot) | transfer |
+| OTA A DC gain over +-0.8 V output | at least 60 dB | 86.7 dB | 83.2 dB (ss_hot) | ota1_dc |
+| OTA A phase margin, lower of the two phases | at least 60 deg | 76.9 deg | 75.3 deg (ff_cold) | ota1_loop |
+| OTA A common-mode phase margin | at least 45 deg | 82.5 deg | 81.6 deg (ss_hot) | ota1_loop |
+| OTA B phase margin | at least 60 deg | 74.3 deg | 73.0 deg (ff_cold) | ota2_loop |
+| OTA B common-mode phase margin | at least 45 deg | 71.4 deg | 70.5 deg (ss_hot) | ota2_loop |
+| first integrator settling to 0.05 % | at most 160 ns | 101 ns | 153 ns (ss_hot) | int1_step |
+| start-up to settled bias and common modes | at most 12.5 us | 8.59 us | 8.98 us (ss_hot) | startup |
+| power from both supplies | at most 3.5 mW | 0.94 mW | (tt only) | power |
+| OTA A noise at 1 kHz (own row) | at most 70 nV/rtHz | 47.3 | 58.7 (ss_hot) | ota1_dc |
+| OTA A gm (own row) | at least 0.5 mS | 0.81 mS | 0.64 mS (ss_hot) | ota1_dc |
+| clock gap (own row) | at least 3 ns | 6.59 ns | 4.27 ns (ff_cold) | clockgen |
+| comparator decision for 1 mV (own row) | at most 20 ns | 1.91 ns | 3.21 ns (ss_hot) | comparator |
+| level shifter delay (own row) | at most 20 ns | 3.69 ns | 6.98 ns (ss_hot) | ls_up |
+| offset array step, smallest and largest (own rows) | 47.7 to 58.3 mV | 52.95 to 52.98 mV | 52.87 mV (ss_hot) | ofs_sweep |
+| offset array with OFS_EN low, code 15 (own row) | at most 1 mV | 0.011 mV | 0.011 mV | ofs_sweep |
+| peak terminal voltage while converting (printed) | 3.3 V rating | | 5.07 V (ff_cold) | stress |
+
+The int1_step figures at tt and ss_cold are from switches of 3u/6u; the
+gates are now 3.5u/7u, which gave 153 ns at ss_hot.
+
+The offset array works in the first integrator as the modulator holds
+it: `make ofs-sweep` (the ofs_sweep bench at tt) gives -397.2 mV at
+code 0, -26.5 mV at code 7, +26.5 mV at code 8 and +397.1 mV at code 15,
+steps of 52.95 to 52.98 mV, and 0.011 mV with OFS_EN low.
+
+The rows of the calibration, the transfer at ss_cold and ff_cold, the
+mismatch row and the model are judged in CI. Those not met, and every
+part not built yet (the model, the layout of the first integrator, the
+logic's reset test, bench and flow, the datasheet and three planted
+faults), are listed in signoff/pending.
 
 ## 3 Use
 
@@ -76,7 +115,21 @@ The whole-modulator benches dominate the run time. The figures below are
 CPU seconds of single ngspice runs at typical, read from `time` while
 other runs shared the machine, so they are upper bounds.
 
-CPU_TABLE
+| bench | cycles | CPU time of one run |
+|---|---|---|
+| transfer | 168 | about 24 min (8.7 CPU-s a cycle) |
+| calibration | 248 | over 60 min |
+| startup | 51 | about 7 min with a 20 ns step; it now runs with 5 ns |
+| power | 24 | 3.4 min |
+| int1_step | 8 | 1.6 min |
+| ofs_sweep | 17 runs of 4 | about 7 min |
+| block benches (ota1_dc, ota1_loop, ota2_loop, clockgen, comparator, ls_up) | | 2 to 40 s each |
+
+The plan's budget is 3 CPU-s a cycle. The whole modulator takes about
+8.7 CPU-s a cycle at tt because every run needs reltol = 1e-4 and a
+20 ns maximum step to finish (see doc/failures.rst). Switching the
+offset array by bit and saving only the measured nodes are already in
+place.
 
 ## 6 Files
 
