@@ -42,6 +42,15 @@ Time step too small at the start of phase 1
    5 ns maximum step. The supplies are ideal sources in the benches. The
    cost is CPU time, recorded in the README.
 
+Calibration run past its time-out
+   *Failure:* the calibration bench at tt was stopped by signoff after
+   60 minutes, before its 248 cycles were done.
+   *Cause:* reltol = 1e-4 costs about 9 CPU-s a cycle, and the logic in
+   d_cosim adds about 45 % more (12 cycles took 175 s with it and 120 s
+   with its outputs held by sources).
+   *Fix:* the sign-off configuration doubles every time-out
+   (patience = 2). The cost itself is listed in signoff/pending.
+
 Settling bench toggled D inside phase 2
    *Failure:* the first int1_step run reported a 756 mV step and no
    settling within phase 2.

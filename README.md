@@ -51,7 +51,7 @@ ff_cold for a minimum and the highest for a maximum.
 | row | limit | tt | worst corner | bench |
 |---|---|---|---|---|
 | transfer_typical, sinc2 mean error at -0.5, 0, +0.5 V | at most 0.01 | 0 | (tt only) | transfer |
-| transfer, sinc2 mean error | at most 0.02 | 0 | 0 (ss_hot) | transfer |
+| transfer, sinc2 mean error | at most 0.02 | 0 | 0 (ss_hot and ss_cold) | transfer |
 | OTA A DC gain over +-0.8 V output | at least 60 dB | 86.7 dB | 83.2 dB (ss_hot) | ota1_dc |
 | OTA A phase margin, lower of the two phases | at least 60 deg | 76.9 deg | 75.3 deg (ff_cold) | ota1_loop |
 | OTA A common-mode phase margin | at least 45 deg | 82.5 deg | 81.6 deg (ss_hot) | ota1_loop |
@@ -77,7 +77,7 @@ it: `make ofs-sweep` (the ofs_sweep bench at tt) gives -397.2 mV at
 code 0, -26.5 mV at code 7, +26.5 mV at code 8 and +397.1 mV at code 15,
 steps of 52.95 to 52.98 mV, and 0.011 mV with OFS_EN low.
 
-The rows of the calibration, the transfer at ss_cold and ff_cold, the
+The rows of the calibration, the transfer at ff_cold, the
 mismatch row and the model are judged in CI. Those not met, and every
 part not built yet (the model, the layout of the first integrator, the
 logic's reset test, bench and flow, the datasheet and three planted
@@ -118,7 +118,7 @@ other runs shared the machine, so they are upper bounds.
 | bench | cycles | CPU time of one run |
 |---|---|---|
 | transfer | 168 | about 24 min (8.7 CPU-s a cycle) |
-| calibration | 248 | over 60 min |
+| calibration | 248 | over 60 min; 12 cycles took 175 s with the logic in d_cosim and 120 s with the outputs held by sources |
 | startup | 51 | about 7 min with a 20 ns step; it now runs with 5 ns |
 | power | 24 | 3.4 min |
 | int1_step | 8 | 1.6 min |
@@ -129,7 +129,9 @@ The plan's budget is 3 CPU-s a cycle. The whole modulator takes about
 8.7 CPU-s a cycle at tt because every run needs reltol = 1e-4 and a
 20 ns maximum step to finish (see doc/failures.rst). Switching the
 offset array by bit and saving only the measured nodes are already in
-place.
+place. Because one calibration run outlasts the 60-minute time-out of
+the long benches, the sign-off configuration sets patience = 2, which
+doubles every time-out.
 
 ## 6 Files
 
