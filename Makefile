@@ -11,18 +11,25 @@ export PYTHONPATH := $(CURDIR)/tools$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 include mk/logic.mk
 
-.PHONY: all convert check test signoff ofs-sweep clean
+.PHONY: all deps convert check test signoff ofs-sweep clean
 
 all: cosim
+
+# ----------------------------------------------------------------------
+# Python packages of the measurements and tests
+# ----------------------------------------------------------------------
+
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
 
 # ----------------------------------------------------------------------
 # Whole modulator at typical on one bridge input
 # ----------------------------------------------------------------------
 
-convert: cosim
+convert: deps cosim
 	$(SIGNOFF) sim signoff/modulator.toml transfer --corner tt --samples 0 --at vin=$(VIN)
 
-ofs-sweep:
+ofs-sweep: deps
 	$(SIGNOFF) sim signoff/modulator.toml ofs_sweep --corner tt
 
 # ----------------------------------------------------------------------
@@ -31,10 +38,10 @@ ofs-sweep:
 
 check: test signoff
 
-test: cosim
+test: deps cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: deps cosim
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
