@@ -4,8 +4,8 @@ dauntless-bridge-adc is a second-order switched-capacitor sigma-delta
 modulator for a resistive bridge sensor, drawn at transistor level on IHP
 SG13G2 with sg13_hv MOS devices and cap_cmim capacitors. It runs from a
 3.0 to 3.6 V supply with a 1.2 V logic supply, samples at 2.56 MHz with an
-oversampling ratio of 128, and converts a differential input of up to
-+-1 V against a +-1 V reference. A 4-bit offset array on the first
+oversampling ratio of 128, and converts a differential input against a
++-1 V differential reference. A 4-bit offset array on the first
 integrator's DAC branch moves the input-referred offset in 53 mV steps
 over +-0.4 V, and a start-up search in SystemVerilog sets its code.
 
@@ -37,27 +37,25 @@ of CLK and drives OFS_EN and OFS_CODE back into the modulator.
 
 ## 2 Results
 
-The table below lists the figures of the sign-off rows, each from the
-schematic with the kit's junction-area defaults and estimated wire loads.
-No layout exists yet, so no figure is extracted, and no model exists yet.
-Each figure names the `signoff sim` run that produced it.
-
-Every figure below is from the schematic, taken with `signoff sim
-signoff/modulator.toml BENCH --corner CORNER` before the last CI run;
-the CI run's own figures are in build/signoff/modulator/ after
-`make check`. The worst corner is the lowest of tt, ss_hot, ss_cold and
-ff_cold for a minimum and the highest for a maximum.
+The table below lists the figures of the sign-off rows. Every figure is
+from the schematic, with the kit's junction-area defaults and estimated
+wire loads, taken with `signoff sim signoff/modulator.toml BENCH --corner
+CORNER` or by the CI run of `signoff run` on a clean clone (the transfer
+and int1_step rows); no layout and no model exist yet. The worst corner is the lowest
+of tt, ss_hot, ss_cold and ff_cold for a minimum and the highest for a
+maximum.
 
 | row | limit | tt | worst corner | bench |
 |---|---|---|---|---|
-| transfer_typical, sinc2 mean error at -0.5, 0, +0.5 V | at most 0.01 | 0 | (tt only) | transfer |
-| transfer, sinc2 mean error | at most 0.02 | 0 | 0 (ss_hot and ss_cold) | transfer |
+| transfer_typical, sinc2 mean error at -0.5, 0, +0.5 V | at most 0.01 | 0.0005 | (tt only) | transfer |
+| transfer_mismatch, error at 0 V, 3 samples | at most 0.01 | 0.0014 | (tt only) | transfer |
+| transfer, sinc2 mean error | at most 0.02 | 0.0005 | 0.0005 (ss_hot and ff_cold) | transfer |
 | OTA A DC gain over +-0.8 V output | at least 60 dB | 86.7 dB | 83.2 dB (ss_hot) | ota1_dc |
 | OTA A phase margin, lower of the two phases | at least 60 deg | 76.9 deg | 75.3 deg (ff_cold) | ota1_loop |
 | OTA A common-mode phase margin | at least 45 deg | 82.5 deg | 81.6 deg (ss_hot) | ota1_loop |
 | OTA B phase margin | at least 60 deg | 74.3 deg | 73.0 deg (ff_cold) | ota2_loop |
 | OTA B common-mode phase margin | at least 45 deg | 71.4 deg | 70.5 deg (ss_hot) | ota2_loop |
-| first integrator settling to 0.05 % | at most 160 ns | 101 ns | 153 ns (ss_hot) | int1_step |
+| first integrator settling to 0.05 % | at most 160 ns | 97.2 ns | 153 ns (ss_hot) | int1_step |
 | start-up to settled bias and common modes | at most 12.5 us | 8.59 us | 8.98 us (ss_hot) | startup |
 | power from both supplies | at most 3.5 mW | 0.94 mW | (tt only) | power |
 | OTA A noise at 1 kHz (own row) | at most 70 nV/rtHz | 47.3 | 58.7 (ss_hot) | ota1_dc |
@@ -69,16 +67,12 @@ ff_cold for a minimum and the highest for a maximum.
 | offset array with OFS_EN low, code 15 (own row) | at most 1 mV | 0.011 mV | 0.011 mV | ofs_sweep |
 | peak terminal voltage while converting (printed) | 3.3 V rating | | 5.07 V (ff_cold) | stress |
 
-The int1_step figures at tt and ss_cold are from switches of 3u/6u; the
-gates are now 3.5u/7u, which gave 153 ns at ss_hot.
-
 The offset array works in the first integrator as the modulator holds
 it: `make ofs-sweep` (the ofs_sweep bench at tt) gives -397.2 mV at
 code 0, -26.5 mV at code 7, +26.5 mV at code 8 and +397.1 mV at code 15,
 steps of 52.95 to 52.98 mV, and 0.011 mV with OFS_EN low.
 
-The rows of the calibration, the transfer at ff_cold, the
-mismatch row and the model are judged in CI. Those not met, and every
+The calibration rows and the model rows are judged in CI. Those not met, and every
 part not built yet (the model, the layout of the first integrator, the
 logic's reset test, bench and flow, the datasheet and three planted
 faults), are listed in signoff/pending.
