@@ -39,7 +39,8 @@ Time step too small at the start of phase 1
    as the tool notes advise for SG13G2 MOS. With a 50 ns maximum step a
    transfer run still stopped once, and with 20 ns the start-up bench
    stopped during the supply ramp at ss_cold, so that bench runs with a
-   5 ns maximum step. The supplies are ideal sources in the benches. The
+   5 ns maximum step. The calibration run at ff_cold still stops at
+   8.4 us, and stays on the pending list. The supplies are ideal sources in the benches. The
    cost is CPU time, recorded in the README.
 
 Calibration run past its time-out
