@@ -73,11 +73,14 @@ code 0, -26.5 mV at code 7, +26.5 mV at code 8 and +397.1 mV at code 15,
 steps of 52.95 to 52.98 mV, and 0.011 mV with OFS_EN low.
 
 The calibration logic runs in the transistor-level loop through d_cosim.
-In the CI run at tt it found code 1 for a -0.35 V bridge offset (untrimmed
+In the CI run it found code 14 for a +0.35 V bridge offset, with a
+residual of 7.6 mV at tt and 5.7 mV at ss_hot (untrimmed 360.3 mV). At
+tt it found code 1 for a -0.35 V bridge offset (untrimmed
 -352.9 mV, 4.6 mV over the 58 read-out cycles reached) and code 8 for
-0 V, as the Icarus bench predicts. Both runs stopped with a time step too
-small before the read-out window ended, after 242 and 208 of 248 cycles,
-so the calibration rows have no figure and stand in signoff/pending. Those not met, and every
+0 V, as the Icarus bench predicts. These two runs stopped with a time step
+too small before the read-out window ended, after 242 and 208 of 248
+cycles, and the +0.35 V run at ff_cold stopped at 8.4 us, so both
+calibration rows stand in signoff/pending. Those not met, and every
 part not built yet (the model, the layout of the first integrator, the
 logic's reset test, bench and flow, the datasheet and three planted
 faults), are listed in signoff/pending.
