@@ -65,7 +65,10 @@ def write_columns(path, columns):
             file.write(" ".join(f"{value: .8e}" for value in row) + "\n")
 
 
-def run_cli(directory, *arguments, module=False, **variables):
+def run_cli(directory, *arguments, module=False, log=True, **variables):
+    # signoff leaves run.log beside the data; a clean one unless a test wrote its own
+    if log and not (Path(directory) / "run.log").exists():
+        (Path(directory) / "run.log").write_text((CASES / "run_clean.log").read_text())
     environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environment.update(SIGNOFF_DIR=str(directory), **variables)
     if module:
@@ -272,6 +275,14 @@ def test_transfer_fails_on_mid_level_dout(tmp_path):
     result, _ = run_cli(tmp_path, "transfer", "--vin", "0")
     assert result.returncode != 0
     assert "between 20% and 80%" in result.stderr
+
+
+def test_missing_run_log_fails(tmp_path):
+    transfer_run(tmp_path, first_order(0.25, 128))
+    result, figures = run_cli(tmp_path, "transfer", "--vin", "0.25", log=False)
+    assert result.returncode != 0
+    assert "run.log" in result.stderr
+    assert not figures
 
 
 def test_missing_bits_file_fails(tmp_path):

@@ -138,3 +138,12 @@ def test_stress_command_without_raw_fails(tmp_path):
     (tmp_path / "run.sp").write_text(DECK)
     result, _ = run_cli(tmp_path, "stress")
     assert result.returncode != 0
+
+
+def test_stress_command_without_cells_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "run.log").write_text("")
+    write_raw(tmp_path / "stress.raw", vectors(3.6))
+    result, _ = run_cli(tmp_path, "stress")
+    assert result.returncode != 0
+    assert "cells.spice" in result.stderr

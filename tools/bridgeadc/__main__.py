@@ -51,15 +51,39 @@ CAL_READOUT      = 64
 # Inputs
 # ----------------------------------------------------------------------------
 
+
+
+def input_file(directory, name):
+    path = Path(directory) / name
+    if not path.is_file():
+        raise MeasurementError(f"missing input {path}")
+    return path
+
+
 def check_log(directory):
-    log = Path(directory) / "run.log"
-    if log.exists() and op_fell_back(log.read_text(errors="replace")):
+    log = input_file(directory, "run.log")
+    if op_fell_back(log.read_text(errors="replace")):
         raise MeasurementError(f"{log}: operating point fell back to a transient operating point")
 
 
 def load_run(directory, name="bits.txt", required=(TIME, CLK, DOUT)):
     check_log(directory)
-    return read_columns(Path(directory) / name, required=required)
+    return read_columns(input_file(directory, name), required=required)
+
+
+def load_columns(arguments):
+    return load_run(arguments.dir, arguments.data, arguments.required)
+
+
+def load_stress(arguments):
+    """The deck, its cell netlist and the binary raw file of the stress bench."""
+    directory = arguments.dir
+    check_log(directory)
+    return {
+        "deck":  input_file(directory, "run.sp").read_text(),
+        "cells": input_file(directory, "cells.spice").read_text(),
+        "raw":   read_raw(input_file(directory, "stress.raw")),
+    }
 
 
 def supply(columns, vddl):
@@ -204,15 +228,11 @@ def startup(columns, arguments):
 STRESS_INSTANCE = "xdut"
 
 
-def stress(arguments):
-    directory = Path(arguments.dir)
-    check_log(directory)
-    deck = (directory / "run.sp").read_text()
-    cells = directory / "cells.spice"
-    subcircuits = read_subcircuits(deck, cells.read_text() if cells.exists() else "")
-    cell, nets = top_instance(deck, STRESS_INSTANCE)
+def stress(inputs, arguments):
+    subcircuits = read_subcircuits(inputs["deck"], inputs["cells"])
+    cell, nets = top_instance(inputs["deck"], STRESS_INSTANCE)
     devices = flatten(subcircuits, cell, nets, STRESS_INSTANCE)
-    peaks = peak_terminal_voltages(read_raw(directory / "stress.raw"), devices)
+    peaks = peak_terminal_voltages(inputs["raw"], devices)
     for key, (value, name) in peaks.items():
         print_figure(f"peak_{key}_v", value)
         print(f"bridgeadc stress: peak |{key.upper()}| of {value:.3f} V on {name}", file=sys.stderr)
@@ -230,6 +250,10 @@ def main(argv=None):
     common.add_argument("--vddl", type=float, default=environment_value("SIGNOFF_VDDL"),
                         help="logic supply in V (default $SIGNOFF_VDDL, else v(vddl), else 1.2)")
     common.add_argument("--vref", type=float, default=1.0, help="differential reference in V")
+
+    # Every command reads its inputs through arguments.load; the default is
+    # bits.txt with the clock and DOUT columns.
+    common.set_defaults(load=load_columns, data="bits.txt", required=(TIME, CLK, DOUT))
 
     parser = argparse.ArgumentParser(prog="bridgeadc")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -262,7 +286,7 @@ def main(argv=None):
 
     stress_parser = commands.add_parser("stress", parents=[common],
                                         help="peak MOS terminal voltages of the modulator")
-    stress_parser.set_defaults(run=None)
+    stress_parser.set_defaults(run=stress, load=load_stress)
 
     arguments = parser.parse_args(argv)
     if not arguments.dir:
@@ -271,12 +295,7 @@ def main(argv=None):
         parser.error("SIGNOFF_VIN is not set and --vin is not given")
 
     try:
-        if arguments.command == "stress":
-            stress(arguments)
-            return 0
-        data = getattr(arguments, "data", "bits.txt")
-        required = getattr(arguments, "required", (TIME, CLK, DOUT))
-        arguments.run(load_run(arguments.dir, data, required), arguments)
+        arguments.run(arguments.load(arguments), arguments)
     except (MeasurementError, OSError) as error:
         print(f"bridgeadc {arguments.command}: {error}", file=sys.stderr)
         return 1
