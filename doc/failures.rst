@@ -25,23 +25,28 @@ Operating point with .nodeset on the summing nodes
    first time step.
 
 Time step too small at the start of phase 1
-   *Failure:* the transfer bench stopped after 15 to 90 cycles with
-   "Timestep too small", naming the supply node, or a reference line
-   once the supplies were ideal. The stop came about 18 ns after the
-   rising clock edge, as phase 1 and the strobe start, and moved to
-   another cycle with any change of options or input.
-   *Cause:* not found. The stop needs D to change: with the strobe held
-   low, or with the DOUT stage held, the same run went on. Neither the
-   sparse solver in place of KLU, nor trapezoidal integration, nor
-   rshunt, nor itl4 = 50, nor gmin = 1e-10 removed it; 1 nF of supply
-   bypass and ideal supplies only moved it.
-   *Fix:* reltol = 1e-4 with gear integration and a 20 ns maximum step,
-   as the tool notes advise for SG13G2 MOS. With a 50 ns maximum step a
-   transfer run still stopped once, and with 20 ns the start-up bench
-   stopped during the supply ramp at ss_cold, so that bench runs with a
-   5 ns maximum step. The calibration run at ff_cold still stops at
-   8.4 us, and stays on the pending list. The supplies are ideal sources in the benches. The
-   cost is CPU time, recorded in the README.
+   *Failure:* whole-modulator runs stopped with "Timestep too small"
+   after 15 to 90 cycles with the default tolerances, and about once in
+   600 cycles with reltol = 1e-4 (two of the six calibration runs of one
+   sign-off). The stop comes 5 to 20 ns after a clock edge, as the
+   phases and the strobe switch.
+   *Cause:* not found. The node that ngspice names is only the first
+   node in its list that fails (the supply, then VREFP once the supplies
+   were ideal), so it says nothing about the origin. The step that fails
+   is always a long one (about 2 ns or more) taken into an edge, and no
+   step size or iteration limit recovers from it: itl4 up to 1000, KLU
+   or sparse, pivot settings, gmin, rshunt, trapezoidal or first-order
+   integration, and cap_cmim without its series resistor all stop at
+   the same instant in a short run. The stop still comes with the clock
+   generator replaced by ideal phase sources and with the DOUT stage
+   removed, so it is not one block.
+   *Fix:* reltol = 1e-4 with chgtol = 1e-13 and gear integration. The
+   larger charge floor lets the step grow less on the small internal
+   charges, which also cuts the steps per cycle from 786 to 425. With it
+   nine transfer runs of 168 cycles at tt, ss_hot, ss_cold and ff_cold
+   finished with the same bitstreams as before, at 4.4 CPU-s a cycle at
+   tt and about 6 at the cold corners. The supplies stay ideal sources
+   in the benches.
 
 Calibration run past its time-out
    *Failure:* the calibration bench at tt was stopped by signoff after
