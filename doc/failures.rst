@@ -28,34 +28,49 @@ Time step too small at the start of phase 1
    *Failure:* whole-modulator runs stopped with "Timestep too small"
    after 15 to 90 cycles with the default tolerances, and about once in
    600 cycles with reltol = 1e-4 (two of the six calibration runs of one
-   sign-off). The stop comes 5 to 20 ns after a clock edge, as the
+   sign-off). The stop comes 2 to 20 ns after a clock edge, as the
    phases and the strobe switch.
-   *Cause:* not found. The node that ngspice names is only the first
-   node in its list that fails (the supply, then VREFP once the supplies
-   were ideal), so it says nothing about the origin. The step that fails
-   is always a long one (about 2 ns or more) taken into an edge, and no
-   step size or iteration limit recovers from it: itl4 up to 1000, KLU
-   or sparse, pivot settings, gmin, rshunt, trapezoidal or first-order
-   integration, and cap_cmim without its series resistor all stop at
-   the same instant in a short run. The stop still comes with the clock
-   generator replaced by ideal phase sources and with the DOUT stage
-   removed, so it is not one block.
-   *Fix:* reltol = 1e-4 with chgtol = 1e-13 and gear integration. The
-   larger charge floor lets the step grow less on the small internal
-   charges, which also cuts the steps per cycle from 786 to 425. With it
-   nine transfer runs of 168 cycles at tt, ss_hot, ss_cold and ff_cold
-   finished with the same bitstreams as before, at 4.4 CPU-s a cycle at
-   tt and about 6 at the cold corners. The supplies stay ideal sources
-   in the benches.
+   *Cause:* a long step (about 2 ns or more) taken into those edges
+   fails, and from that point no smaller step converges. The node that
+   ngspice names is only the first node in its list that fails (the
+   supply, then VREFP once the supplies were ideal). No option recovers
+   from the failed step: itl4 up to 1000, KLU or sparse, pivot settings,
+   gmin, rshunt, trapezoidal or first-order integration, and cap_cmim
+   without its series resistor all stop at the same instant in a short
+   run. The stop also comes with the clock generator replaced by ideal
+   phase sources and with the DOUT stage removed, so it is not one
+   block. The root cause inside the solver or the device models was not
+   found. Looser charge tolerances make it worse (chgtol = 3e-13 and
+   1e-12 stopped within 70 cycles even with reltol = 1e-4).
+   *Fix:* benches/supplies.inc holds five pulse sources that drive
+   nothing, whose corners are breakpoints every 1.5 ns from 2 to 30 ns
+   after each clock edge. The step can't grow into the edges, and the
+   whole modulator then runs at the default reltol with chgtol = 1e-13.
+   Six transfer runs of 168 cycles with these settings at tt, ss_hot,
+   ss_cold and ff_cold finished with the same sinc2 means as before
+   (within one bit of the window), at 2.8 CPU-s a cycle at tt against
+   8.7 before. The block benches keep reltol = 1e-4, and the supplies
+   stay ideal sources in the benches.
 
 Calibration run past its time-out
    *Failure:* the calibration bench at tt was stopped by signoff after
    60 minutes, before its 248 cycles were done.
-   *Cause:* reltol = 1e-4 costs about 9 CPU-s a cycle, and the logic in
-   d_cosim adds about 45 % more (12 cycles took 175 s with it and 120 s
-   with its outputs held by sources).
+   *Cause:* reltol = 1e-4 cost about 9 CPU-s a cycle, and the calibration
+   bench takes about twice the transfer bench's steps a cycle because
+   the offset array and the logic switch every cycle.
    *Fix:* the sign-off configuration doubles every time-out
-   (patience = 2). The cost itself is listed in signoff/pending.
+   (patience = 2), and the pacing breakpoints above cut the cost.
+
+CI past its time limit
+   *Failure:* one whole sign-off took 148 minutes on 8 cores, against
+   CI's limit of 120.
+   *Cause:* 831 CPU-minutes, 480 of them in the six calibration runs,
+   at reltol = 1e-4 (8.7 CPU-s a cycle in the transfer bench, twice
+   that in the calibration bench). The calibration runs were queued
+   behind the transfer runs, so the last one ended near the end.
+   *Fix:* the pacing breakpoints above, with the default reltol in the
+   whole-modulator decks. The time of each long bench is recorded in the
+   README.
 
 Settling bench toggled D inside phase 2
    *Failure:* the first int1_step run reported a 756 mV step and no
@@ -94,14 +109,30 @@ Gap between the phases too short at the fast corner
    *Cause:* each start gate waited for the other branch's early tap,
    not for the slow edge of the 1 pF phase line itself.
    *Fix:* each start gate waits for the other branch's delayed phase
-   line, with 50 fF on the start node and a weak pull-up; the gap is
-   6.6 ns at typical and 4.27 ns at ff_cold.
+   line, with 50 fF on the start node and a weak pull-up. The gap is
+   7.14 ns at typical and 4.43 ns at ff_cold with the start gates of the
+   entry below (clockgen bench).
 
 Phase 2 ended before the strobe at fast corners
    *Failure:* phase 2 was cut short by the clock edge, leaving less than
    the planned 190 ns.
    *Fix:* the phase-2 start gate's pull-down on CLK is a long, weak device
-   (0.5u/5u), so phase 2 stays open a little after CLK rises.
+   (0.3u/3u since the entry below), so phase 2 stays open a little after
+   CLK rises.
+
+Start-gate stack node beyond both rails at ff_cold
+   *Failure:* the stress bench found 5.07 V across xclk.xmp1a and
+   xclk.xmp1b at ff_cold, because the node between each start gate's two
+   series pmos swung from -1.5 V to 4.2 V.
+   *Cause:* the node floated whenever the upper pmos was off, and the
+   channel charge of the long 1u/2u devices drove it past both rails as
+   the clock switched.
+   *Fix:* a small nmos on the clock pulls the node low, so it is driven
+   at all times, and the devices on it have small gates. The stack nodes
+   now stay within -0.03 and 3.66 V, and the worst clock generator
+   device sees 3.69 V at ff_cold from edge kicks under 0.1 V on driven
+   nodes (stress bench). The peak of the whole modulator moved to the
+   clock level shifter (4.10 V).
 
 Operating point of the clock generator
    *Failure:* the operating point did not converge.

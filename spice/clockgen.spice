@@ -20,8 +20,12 @@ XMNC   CLKB  CLK   VSS   VSS   sg13_hv_nmos w=1u   l=0.5u
 * ----------------------------------------------------------------------
 
 * start gate: phase 1 waits for CLK high and PHI2D low
-XMP1A  N1M   CLKB  VDD   VDD   sg13_hv_pmos w=1u   l=2u     $ weak on purpose, slow opening edge sets the gap
-XMP1B  N1    PHI2D N1M   VDD   sg13_hv_pmos w=1u   l=2u     $ same
+* XMP1A and XMN1M drive N1M to the level of CLK, so it never floats. A
+* floating node between two series pmos is pushed past both rails by
+* their channel charge at ff_cold.
+XMP1A  N1M   CLKB  VDD   VDD   sg13_hv_pmos w=0.3u l=0.6u   $ small gate, little charge kicked into N1M
+XMN1M  N1M   CLKB  VSS   VSS   sg13_hv_nmos w=0.5u l=0.5u   $ holds N1M low while CLK is low
+XMP1B  N1    PHI2D N1M   VDD   sg13_hv_pmos w=0.7u l=2u     $ weak on purpose, slow opening edge sets the gap
 XMN1A  N1    CLKB  VSS   VSS   sg13_hv_nmos w=1u   l=0.5u
 XMN1B  N1    PHI2D VSS   VSS   sg13_hv_nmos w=1u   l=0.5u
 XCN1   N1    VSS   cap_cmim w=5.75u l=5.75u               $ 50 fF, widens the gap
@@ -62,9 +66,13 @@ XMNSB  STRBB  T1   VSS   VSS   sg13_hv_nmos w=2u   l=0.5u
 * ----------------------------------------------------------------------
 
 * start gate: phase 2 waits for CLK low and PHI1D low
-XMP2A  N2M   CLK   VDD   VDD   sg13_hv_pmos w=1u   l=2u     $ weak on purpose, slow opening edge sets the gap
-XMP2B  N2    PHI1D N2M   VDD   sg13_hv_pmos w=1u   l=2u     $ same
-XMN2A  N2    CLK   VSS   VSS   sg13_hv_nmos w=0.5u l=5u     $ weak on purpose, holds phase 2 open a little after CLK rises
+* XMP2A and XMN2M drive N2M to the level of CLKB, as in phase 1. XMN2A
+* is weak through a narrow gate of small area, so that its channel charge
+* moves N2 by little when CLK falls.
+XMP2A  N2M   CLK   VDD   VDD   sg13_hv_pmos w=0.3u l=0.6u   $ small gate, little charge kicked into N2M
+XMN2M  N2M   CLK   VSS   VSS   sg13_hv_nmos w=0.5u l=0.5u   $ holds N2M low while CLK is high
+XMP2B  N2    PHI1D N2M   VDD   sg13_hv_pmos w=0.7u l=2u     $ weak on purpose, slow opening edge sets the gap
+XMN2A  N2    CLK   VSS   VSS   sg13_hv_nmos w=0.3u l=3u     $ weak on purpose, holds phase 2 open a little after CLK rises
 XMN2B  N2    PHI1D VSS   VSS   sg13_hv_nmos w=1u   l=0.5u
 XCN2   N2    VSS   cap_cmim w=5.75u l=5.75u               $ 50 fF, widens the gap
 
