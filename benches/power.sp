@@ -33,9 +33,9 @@ cdout  dout  0  0.5p
 + v(xdut.xint1.sump)=1.5 v(xdut.xint1.sumn)=1.5 v(xdut.xint2.sump)=1.5 v(xdut.xint2.sumn)=1.5
 + v(xdut.xint1.xota.cmc)=0.88 v(xdut.xint2.xota.cmc)=0.92
 
-* The pacing sources keep the whole modulator converging at the default
-* reltol. The charge floor of 0.1 pC halves the steps a cycle.
-.option reltol=1e-3 chgtol=1e-13
+* The charge floor of 0.1 pC halves the steps a cycle, with reltol 1e-4
+* from the sign-off configuration.
+.option chgtol=1e-13
 
 .tran 1n 9.4u 0 20n
 

@@ -49,9 +49,9 @@ cdout  dout  0  0.5p
 
 * A 5 ns maximum step: with 20 ns, ngspice stopped with a time step too
 * small during the ramp at ss_cold.
-* The pacing sources keep the whole modulator converging at the default
-* reltol. The charge floor of 0.1 pC halves the steps a cycle.
-.option reltol=1e-3 chgtol=1e-13
+* The charge floor of 0.1 pC halves the steps a cycle, with reltol 1e-4
+* from the sign-off configuration.
+.option chgtol=1e-13
 
 .tran 1n 20u 0 5n
 

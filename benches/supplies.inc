@@ -35,7 +35,7 @@ rclk   clks  clk    100
 * These sources drive nothing. Their corners are breakpoints that hold the
 * time step to 1.5 ns from 2 ns to 30 ns after each clock edge, where the
 * phases, the strobe and the DAC switch. A long step taken into those
-* edges fails to converge at any smaller step ("Timestep too small").
+* edges can fail to converge at any smaller step ("Timestep too small").
 
 vpace1 pace1 0      pulse(0 1 {per/2+2n}  1.5n 1.5n 1.5n {per/2})
 rpace1 pace1 0      1k

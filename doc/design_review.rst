@@ -58,11 +58,13 @@ severity, the fix taken and the sign-off row or test that covers it.
      - serious
      - The whole modulator is held to 3 CPU-s a cycle, measured before
        corner work. Long benches allow 60 minutes and faults aim at
-       block rows. The first cut takes about 8.7 CPU-s a cycle at tt,
-       because every run needs reltol = 1e-4 to finish, so the budget
-       is unmet and the calibration runs need twice the time-out.
-     - CPU times recorded in the README; the unmet budget is in
-       signoff/pending
+       block rows. The first cut needed reltol = 1e-4 and 8.7 CPU-s a
+       cycle. A larger charge floor (chgtol = 1e-13) brings the transfer
+       bench to about 4.4 CPU-s a cycle at tt. The calibration bench
+       switches the offset array every cycle and takes about twice that,
+       so the budget stays unmet.
+     - CPU times recorded in the README; the calibration bench's cost is
+       in signoff/pending
    * - R6
      - OTA A offset reaches the input times (Cs + Cd + Ca) / Cs, about
        2.4, so a 2 mV sigma breaks the DC budget.

@@ -42,15 +42,19 @@ Time step too small at the start of phase 1
    block. The root cause inside the solver or the device models was not
    found. Looser charge tolerances make it worse (chgtol = 3e-13 and
    1e-12 stopped within 70 cycles even with reltol = 1e-4).
-   *Fix:* benches/supplies.inc holds five pulse sources that drive
-   nothing, whose corners are breakpoints every 1.5 ns from 2 to 30 ns
-   after each clock edge. The step can't grow into the edges, and the
-   whole modulator then runs at the default reltol with chgtol = 1e-13.
-   Six transfer runs of 168 cycles with these settings at tt, ss_hot,
-   ss_cold and ff_cold finished with the same sinc2 means as before
-   (within one bit of the window), at 2.8 CPU-s a cycle at tt against
-   8.7 before. The block benches keep reltol = 1e-4, and the supplies
-   stay ideal sources in the benches.
+   *Fix:* reltol = 1e-4 in every bench, and in the whole-modulator
+   decks chgtol = 1e-13, which cuts the steps a cycle from 786 to 425,
+   and five pulse sources in benches/supplies.inc that drive nothing and
+   whose corners are breakpoints every 1.5 ns from 2 to 30 ns after each
+   clock edge. With reltol = 1e-4 and chgtol = 1e-13 nine transfer runs
+   of 168 cycles at all four corners and two calibration runs at tt
+   finished, with the same sinc2 means as before, at 4.4 CPU-s a cycle
+   at tt. The breakpoints alone let the default reltol run five transfer
+   runs to the end, but with chgtol = 1e-13 added, four of fifteen
+   transfer runs of one sign-off still stopped 19 to 20 ns after the
+   rising clock edge, where the comparator decides, and every start-up
+   run stopped during the supply ramp. The supplies stay ideal sources
+   in the benches.
 
 Calibration run past its time-out
    *Failure:* the calibration bench at tt was stopped by signoff after
@@ -68,9 +72,8 @@ CI past its time limit
    at reltol = 1e-4 (8.7 CPU-s a cycle in the transfer bench, twice
    that in the calibration bench). The calibration runs were queued
    behind the transfer runs, so the last one ended near the end.
-   *Fix:* the pacing breakpoints above, with the default reltol in the
-   whole-modulator decks. The time of each long bench is recorded in the
-   README.
+   *Fix:* the charge floor and pacing breakpoints above. The time of
+   each long bench is recorded in the README.
 
 Settling bench toggled D inside phase 2
    *Failure:* the first int1_step run reported a 756 mV step and no
