@@ -135,7 +135,7 @@ Start-gate stack node beyond both rails at ff_cold
    now stay within -0.03 and 3.66 V, and the worst clock generator
    device sees 3.69 V at ff_cold from edge kicks under 0.1 V on driven
    nodes (stress bench). The peak of the whole modulator moved to the
-   clock level shifter (4.10 V).
+   clock level shifter (4.09 V in the CI run).
 
 Operating point of the clock generator
    *Failure:* the operating point did not converge.

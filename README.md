@@ -40,8 +40,9 @@ of CLK and drives OFS_EN and OFS_CODE back into the modulator.
 The table below lists the figures of the sign-off rows. Every figure is
 from the schematic, with the kit's junction-area defaults and estimated
 wire loads, taken with `signoff sim signoff/modulator.toml BENCH --corner
-CORNER` or by the CI run of `signoff run` on a clean clone (the transfer
-and int1_step rows); no layout and no model exist yet. The worst corner is the lowest
+CORNER` or by the CI run of `signoff run` on a clean clone of the final
+sources (every row below except the OTA noise and gm figures at tt); no
+layout and no model exist yet. The worst corner is the lowest
 of tt, ss_hot, ss_cold and ff_cold for a minimum and the highest for a
 maximum.
 
@@ -49,23 +50,24 @@ maximum.
 |---|---|---|---|---|
 | transfer_typical, sinc2 mean error at -0.5, 0, +0.5 V | at most 0.01 | 0.0005 | (tt only) | transfer |
 | transfer_mismatch, error at 0 V, 3 samples | at most 0.01 | 0.0014 | (tt only) | transfer |
-| transfer, sinc2 mean error | at most 0.02 | 0.0005 | 0.0005 (ss_hot and ff_cold) | transfer |
+| transfer, sinc2 mean error | at most 0.02 | 0.0005 | 0.0005 (tt) | transfer |
 | OTA A DC gain over +-0.8 V output | at least 60 dB | 86.7 dB | 83.2 dB (ss_hot) | ota1_dc |
 | OTA A phase margin, lower of the two phases | at least 60 deg | 76.9 deg | 75.3 deg (ff_cold) | ota1_loop |
 | OTA A common-mode phase margin | at least 45 deg | 82.5 deg | 81.6 deg (ss_hot) | ota1_loop |
 | OTA B phase margin | at least 60 deg | 74.3 deg | 73.0 deg (ff_cold) | ota2_loop |
 | OTA B common-mode phase margin | at least 45 deg | 71.4 deg | 70.5 deg (ss_hot) | ota2_loop |
-| first integrator settling to 0.05 % | at most 160 ns | 97.2 ns | 153 ns (ss_hot) | int1_step |
+| first integrator settling to 0.05 % | at most 160 ns | 97.2 ns | 152.1 ns (ss_hot) | int1_step |
 | start-up to settled bias and common modes | at most 12.5 us | 8.59 us | 8.98 us (ss_hot) | startup |
 | power from both supplies | at most 3.5 mW | 0.94 mW | (tt only) | power |
 | OTA A noise at 1 kHz (own row) | at most 70 nV/rtHz | 47.3 | 58.7 (ss_hot) | ota1_dc |
 | OTA A gm (own row) | at least 0.5 mS | 0.81 mS | 0.64 mS (ss_hot) | ota1_dc |
-| clock gap (own row) | at least 3 ns | 6.59 ns | 4.27 ns (ff_cold) | clockgen |
+| clock gap (own row) | at least 3 ns | 7.14 ns | 4.43 ns (ff_cold) | clockgen |
+| calibration residual, -0.35, 0 and +0.35 V at tt, +0.35 V at every corner | at most 75 mV | 5.7, 24.6 and 7.6 mV | 7.6 mV (tt) | calibration |
 | comparator decision for 1 mV (own row) | at most 20 ns | 1.91 ns | 3.21 ns (ss_hot) | comparator |
 | level shifter delay (own row) | at most 20 ns | 3.69 ns | 6.98 ns (ss_hot) | ls_up |
 | offset array step, smallest and largest (own rows) | 47.7 to 58.3 mV | 52.95 to 52.98 mV | 52.87 mV (ss_hot) | ofs_sweep |
 | offset array with OFS_EN low, code 15 (own row) | at most 1 mV | 0.011 mV | 0.011 mV | ofs_sweep |
-| peak terminal voltage while converting (printed) | 3.3 V rating | | 5.07 V (ff_cold) | stress |
+| peak terminal voltage while converting (printed) | 3.3 V rating | | 4.09 V (ff_cold) | stress |
 
 The offset array works in the first integrator as the modulator holds
 it: `make ofs-sweep` (the ofs_sweep bench at tt) gives -397.2 mV at
@@ -73,17 +75,14 @@ code 0, -26.5 mV at code 7, +26.5 mV at code 8 and +397.1 mV at code 15,
 steps of 52.95 to 52.98 mV, and 0.011 mV with OFS_EN low.
 
 The calibration logic runs in the transistor-level loop through d_cosim.
-In the CI run it found code 14 for a +0.35 V bridge offset, with a
-residual of 7.6 mV at tt and 5.7 mV at ss_hot (untrimmed 360.3 mV). At
-tt it found code 1 for a -0.35 V bridge offset (untrimmed
--352.9 mV, 4.6 mV over the 58 read-out cycles reached) and code 8 for
-0 V, as the Icarus bench predicts. These two runs stopped with a time step
-too small before the read-out window ended, after 242 and 208 of 248
-cycles, and the +0.35 V run at ff_cold stopped at 8.4 us, so both
-calibration rows stand in signoff/pending. Those not met, and every
-part not built yet (the model, the layout of the first integrator, the
-logic's reset test, bench and flow, the datasheet and three planted
-faults), are listed in signoff/pending.
+In the CI run it found code 14 for a +0.35 V bridge offset at every
+corner, with residuals of 7.6 mV (tt), 3.8 mV (ss_hot), 5.7 mV (ss_cold)
+and 5.7 mV (ff_cold) from an untrimmed 360.3 mV. At tt it found code 1
+for -0.35 V (untrimmed -352.9 mV, residual 5.7 mV) and code 8 for 0 V
+(residual 24.6 mV, the half step of code 8). Every part not built yet
+(the model, the layout of the first integrator, the logic's reset test,
+bench and flow, the datasheet and three planted faults) and every figure
+not yet met are listed in signoff/pending.
 
 ## 3 Use
 
@@ -114,26 +113,34 @@ which CI prints with a reason for each row.
 ## 5 Simulation time
 
 The whole-modulator benches dominate the run time. The figures below are
-CPU seconds of single ngspice runs at typical, read from `time` while
-other runs shared the machine, so they are upper bounds.
+the times of single-threaded ngspice runs in the CI run of `signoff run`
+on a clean clone, with eight runs sharing eight cores, so they stand for
+CPU time within a few per cent.
 
-| bench | cycles | CPU time of one run |
-|---|---|---|
-| transfer | 168 | about 24 min (8.7 CPU-s a cycle) |
-| calibration | 248 | over 60 min; 12 cycles took 175 s with the logic in d_cosim and 120 s with the outputs held by sources |
-| startup | 51 | about 7 min with a 20 ns step; it now runs with 5 ns |
-| power | 24 | 3.4 min |
-| int1_step | 8 | 1.6 min |
-| ofs_sweep | 17 runs of 4 | about 7 min |
-| block benches (ota1_dc, ota1_loop, ota2_loop, clockgen, comparator, ls_up) | | 2 to 40 s each |
+| bench | cycles | time of one run | CPU-s a cycle |
+|---|---|---|---|
+| transfer | 168 | 12.2 to 14.2 min at tt and ss_hot, 16.9 to 18.8 min at ss_cold and ff_cold | 4.3 to 6.7 |
+| calibration | 248 | 40.3 to 43.4 min at tt and ss_hot, 58.5 and 60.6 min at ss_cold and ff_cold | 9.7 to 14.6 |
+| startup | 51 | 4.0 to 7.2 min (5 ns maximum step) | 4.7 to 8.4 |
+| power | 24 | 2.5 min | 6.3 |
+| stress | 6 | 1.0 min | 10 |
+| ofs_sweep | 17 runs of 4 | 9.5 to 14.1 min | 8.7 to 12.9 |
+| int1_step | 8 | 1.6 to 3.0 min (0.5 ns maximum step) | 12 to 22 |
+| block benches (ota1_dc, ota1_loop, ota2_loop, clockgen, comparator, ls_up) | | under 1 min each | |
 
-The plan's budget is 3 CPU-s a cycle. The whole modulator takes about
-8.7 CPU-s a cycle at tt because every run needs reltol = 1e-4 and a
-20 ns maximum step to finish (see doc/failures.rst). Switching the
-offset array by bit and saving only the measured nodes are already in
-place. Because one calibration run outlasts the 60-minute time-out of
-the long benches, the sign-off configuration sets patience = 2, which
-doubles every time-out.
+The whole CI run took 92 minutes on 8 cores (597 CPU-minutes). The
+calibration runs at the cold corners set its length, since they start
+after the transfer runs.
+
+The plan's budget is 3 CPU-s a cycle. At the default reltol the whole
+modulator stops with a time step too small (see doc/failures.rst), so
+every bench runs at reltol = 1e-4. The whole-modulator decks add a
+charge floor (chgtol = 1e-13), which halves the steps a cycle, and
+pacing breakpoints after each clock edge. The transfer bench then takes
+about 4.4 CPU-s a cycle at tt, and the calibration bench about twice
+that, because the offset array and the logic switch every cycle. The
+unmet budget is listed in signoff/pending. The sign-off configuration
+sets patience = 2, which doubles every time-out.
 
 ## 6 Files
 
