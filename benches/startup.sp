@@ -47,11 +47,12 @@ xdut   vdd 0 vddl inp inn vrefp vcm vrefn ibias clk rst_n ofs_en c3 c2 c1 c0 dou
 +      modulator
 cdout  dout  0  0.5p
 
-* A 5 ns maximum step: with 20 ns, ngspice stopped with a time step too
-* small during the ramp at ss_cold.
 * The charge floor of 0.1 pC halves the steps a cycle, with reltol 1e-4
 * from the sign-off configuration.
 .option chgtol=1e-13
+
+* A 5 ns maximum step: with 20 ns, ngspice stopped with a time step too
+* small during the ramp at ss_cold.
 
 .tran 1n 20u 0 5n
 
