@@ -10,6 +10,7 @@ VIN      ?= 0.3
 export PYTHONPATH := $(CURDIR)/tools$(if $(PYTHONPATH),:$(PYTHONPATH))
 
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: all deps convert check test signoff ofs-sweep clean
 
@@ -41,7 +42,7 @@ check: test signoff
 test: deps cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps cosim
+signoff: deps cosim layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
