@@ -5,9 +5,9 @@
 .subckt ota1 VDD VSS INP INN OUTP OUTN VCM VBN VBNC VBP VBPC PHI1 PHI1B PHI2 PHI2B
 
 * ---- input pair and tail ---------------------------------------------------
-XMT   TAIL  VBN   VSS   VSS  sg13_hv_nmos w=40u  l=2u            $ 8 x VBN reference, 80 uA
-XM1   FOLDN INP   TAIL  VSS  sg13_hv_nmos w=300u l=1.5u ng=15    $ 450 um2: their flicker is most of the noise at ss 125 C
-XM2   FOLDP INN   TAIL  VSS  sg13_hv_nmos w=300u l=1.5u ng=15
+XMT   TAIL  VBN   VSS   VSS  sg13_hv_nmos w=40u  l=2u  ng=4      $ 8 x VBN reference, 80 uA
+XM1   FOLDN INP   TAIL  VSS  sg13_hv_nmos w=300u l=1.5u ng=16    $ 450 um2: their flicker is most of the noise at ss 125 C
+XM2   FOLDP INN   TAIL  VSS  sg13_hv_nmos w=300u l=1.5u ng=16
 
 * ---- folding current sources -------------------------------------------------
 XMP1  FOLDN VBP   VDD   VDD  sg13_hv_pmos w=200u l=5u  ng=20     $ VBP density at 80 uA, 5 um long to cut their flicker share
@@ -18,7 +18,7 @@ XMPC1 OUTN  VBPC  FOLDN VDD  sg13_hv_pmos w=20u  l=0.5u ng=2     $ bias cascode 
 XMPC2 OUTP  VBPC  FOLDP VDD  sg13_hv_pmos w=20u  l=0.5u ng=2
 XMNC1 OUTN  VBNC  SINKN VSS  sg13_hv_nmos w=10u  l=0.5u ng=2     $ bias cascode density at 40 uA
 XMNC2 OUTP  VBNC  SINKP VSS  sg13_hv_nmos w=10u  l=0.5u ng=2
-XMN1  SINKN CMC   VSS   VSS  sg13_hv_nmos w=51u  l=6u  ng=6      $ width centres CMC on VBN with the clocks running, 6 um long for flicker
+XMN1  SINKN CMC   VSS   VSS  sg13_hv_nmos w=51u  l=6u  ng=8      $ width centres CMC on VBN with the clocks running, 6 um long for flicker
 XMN2  SINKP CMC   VSS   VSS  sg13_hv_nmos w=51u  l=6u  ng=6
 
 * ---- common-mode sensing -----------------------------------------------------------
@@ -47,10 +47,4 @@ XS7N  TOPN  PHI1  OUTN  VSS  sg13_hv_nmos w=0.5u l=0.5u
 XS7P  TOPN  PHI1B OUTN  VDD  sg13_hv_pmos w=1u   l=0.5u
 XS8N  BOTN  PHI1  CMC   VSS  sg13_hv_nmos w=0.5u l=0.5u
 XS8P  BOTN  PHI1B CMC   VDD  sg13_hv_pmos w=1u   l=0.5u
-
-* ---- wire loads -------------------------------------------------------------------------
-XCWOP OUTP  VSS   cparasitic c=10f
-XCWON OUTN  VSS   cparasitic c=10f
-XCWIP INP   VSS   cparasitic c=5f
-XCWIN INN   VSS   cparasitic c=5f
 .ends ota1
