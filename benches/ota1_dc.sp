@@ -14,6 +14,10 @@ IREF  VDD    IBIAS  10u
 RREF  VDD    IBIAS  10meg
 XBIAS VDD 0 IBIAS VBN VBNC VBP VBPC bias
 
+* Where bias is no cell of the configuration (OTA A's own), this copy of
+* the mirror's schematic is simulated. Elsewhere the listed cell replaces it.
+.include "$ROOT/spice/bias.spice"
+
 * ---- clocks held in phase 2 ------------------------------------------------------
 VP1   P1S    0      0
 VP1B  P1BS   0      {vdd}
