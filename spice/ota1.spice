@@ -5,21 +5,21 @@
 .subckt ota1 VDD VSS INP INN OUTP OUTN VCM VBN VBNC VBP VBPC PHI1 PHI1B PHI2 PHI2B
 
 * ---- input pair and tail ---------------------------------------------------
-XMT   TAIL  VBN   VSS   VSS  sg13_hv_nmos w=40u  l=2u            $ 8 x VBN reference, 80 uA
+XMT   TAIL  VBN   VSS   VSS  sg13_hv_nmos w=60u  l=2u            $ 12 x VBN reference, 120 uA for settling at ss_hot
 XM1   FOLDN INP   TAIL  VSS  sg13_hv_nmos w=300u l=1.5u ng=15    $ 450 um2: their flicker is most of the noise at ss 125 C
 XM2   FOLDP INN   TAIL  VSS  sg13_hv_nmos w=300u l=1.5u ng=15
 
 * ---- folding current sources -------------------------------------------------
-XMP1  FOLDN VBP   VDD   VDD  sg13_hv_pmos w=200u l=5u  ng=20     $ VBP density at 80 uA, 5 um long to cut their flicker share
-XMP2  FOLDP VBP   VDD   VDD  sg13_hv_pmos w=200u l=5u  ng=20
+XMP1  FOLDN VBP   VDD   VDD  sg13_hv_pmos w=300u l=5u  ng=30     $ VBP density at 120 uA, the whole tail, so no cascode starves while slewing; 5 um long for flicker
+XMP2  FOLDP VBP   VDD   VDD  sg13_hv_pmos w=300u l=5u  ng=30
 
 * ---- output branches -----------------------------------------------------------
-XMPC1 OUTN  VBPC  FOLDN VDD  sg13_hv_pmos w=20u  l=0.5u ng=2     $ bias cascode density at 40 uA, short for a high folding pole
-XMPC2 OUTP  VBPC  FOLDP VDD  sg13_hv_pmos w=20u  l=0.5u ng=2
-XMNC1 OUTN  VBNC  SINKN VSS  sg13_hv_nmos w=10u  l=0.5u ng=2     $ bias cascode density at 40 uA
-XMNC2 OUTP  VBNC  SINKP VSS  sg13_hv_nmos w=10u  l=0.5u ng=2
-XMN1  SINKN CMC   VSS   VSS  sg13_hv_nmos w=51u  l=6u  ng=6      $ width centres CMC on VBN with the clocks running, 6 um long for flicker
-XMN2  SINKP CMC   VSS   VSS  sg13_hv_nmos w=51u  l=6u  ng=6
+XMPC1 OUTN  VBPC  FOLDN VDD  sg13_hv_pmos w=30u  l=0.5u ng=3     $ bias cascode density at 60 uA, short for a high folding pole
+XMPC2 OUTP  VBPC  FOLDP VDD  sg13_hv_pmos w=30u  l=0.5u ng=3
+XMNC1 OUTN  VBNC  SINKN VSS  sg13_hv_nmos w=15u  l=0.5u ng=3     $ bias cascode density at 60 uA
+XMNC2 OUTP  VBNC  SINKP VSS  sg13_hv_nmos w=15u  l=0.5u ng=3
+XMN1  SINKN CMC   VSS   VSS  sg13_hv_nmos w=76.5u l=6u ng=9      $ width centres CMC on VBN with the clocks running, 6 um long for flicker
+XMN2  SINKP CMC   VSS   VSS  sg13_hv_nmos w=76.5u l=6u ng=9
 
 * ---- common-mode sensing -----------------------------------------------------------
 XCCP  OUTP  CMC   cap_cmim w=11.5u l=11.5u                       $ 200 fF against about 1 pF of sink gates
