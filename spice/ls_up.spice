@@ -4,9 +4,12 @@
 * Only hv devices exist here, so the input inverter and the pull-downs see
 * as little as 1.08 V of gate drive at the slow corner and cold. The
 * pull-downs are wide and the cross-coupled loads long and narrow, so the
-* pull-downs win the ratio at every corner. Y and YB are the latch nodes
-* themselves, with no output inverters, to keep the seven instances cheap
-* to simulate; their loads only slow the rising edge.
+* pull-downs win the ratio at every corner.
+*
+* The latch nodes LB and LT drive only the output inverters. When A falls
+* at 1.32 V in 1 ns, the pull-down's gate-drain charge kicks its latch node
+* below ground, so each latch node carries a small MIM load that holds the
+* kick under 0.1 V.
 
 .subckt ls_up VDDL VDD VSS A Y YB
 
@@ -15,11 +18,21 @@ XMPI   AB   A    VDDL  VDDL  sg13_hv_pmos w=2u   l=0.4u   $ weak hv pmos at 1.08
 XMNI   AB   A    VSS   VSS   sg13_hv_nmos w=1u   l=0.45u
 
 * pull-downs, driven from VDDL
-XMN1   YB   A    VSS   VSS   sg13_hv_nmos w=4u   l=0.5u   $ must overpower the load with 1.08 V of drive; sees VDD
-XMN2   Y    AB   VSS   VSS   sg13_hv_nmos w=4u   l=0.5u   $ same
+XMN1   LB   A    VSS   VSS   sg13_hv_nmos w=4u   l=0.5u   $ must overpower the load with 1.08 V of drive; sees VDD
+XMN2   LT   AB   VSS   VSS   sg13_hv_nmos w=4u   l=0.5u   $ same
 
-* cross-coupled loads, also the outputs
-XMP1   YB   Y    VDD   VDD   sg13_hv_pmos w=0.5u l=1u     $ weak on purpose, ratio against the pull-downs
-XMP2   Y    YB   VDD   VDD   sg13_hv_pmos w=0.5u l=1u     $ same
+* cross-coupled loads
+XMP1   LB   LT   VDD   VDD   sg13_hv_pmos w=0.5u l=1u     $ weak on purpose, ratio against the pull-downs
+XMP2   LT   LB   VDD   VDD   sg13_hv_pmos w=0.5u l=1u     $ same
+
+* kick loads
+XCB    LB   VSS  cap_cmim w=5u l=5u                       $ 38 fF
+XCT    LT   VSS  cap_cmim w=5u l=5u                       $ same
+
+* output inverters
+XMPO1  Y    LB   VDD   VDD   sg13_hv_pmos w=4u   l=0.5u   $ drives the clock generator or the array gating
+XMNO1  Y    LB   VSS   VSS   sg13_hv_nmos w=2u   l=0.5u
+XMPO2  YB   LT   VDD   VDD   sg13_hv_pmos w=4u   l=0.5u   $ same
+XMNO2  YB   LT   VSS   VSS   sg13_hv_nmos w=2u   l=0.5u
 
 .ends ls_up
