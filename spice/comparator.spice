@@ -61,6 +61,22 @@ XMBN1  DB    SET   VSS   VSS   sg13_hv_nmos w=1u   l=0.5u   $ drives dac_ctrl; w
 XMBN2  DB    D     VSS   VSS   sg13_hv_nmos w=1u   l=0.5u   $ same
 
 * ----------------------------------------------------------------------
+* Kick loads
+* ----------------------------------------------------------------------
+* The latch resets its input pair's drains by the whole supply, and the
+* strobe and the DAC gates kick the latch and SR nodes through their
+* gate-drain charge. Without these loads OP rose to 0.5 V above VDD and the
+* SR stack nodes BP and DP left the rails by a junction drop at ff_cold.
+XKOP   OP    VSS   cap_cmim w=5.77u l=5.77u   $ 50 fF a side, preamp pole still near 1 GHz
+XKON   ON    VSS   cap_cmim w=5.77u l=5.77u   $ same
+XKXA   XA    VSS   cap_cmim w=4u    l=4u      $ 25 fF a side, equal so they add no offset
+XKXB   XB    VSS   cap_cmim w=4u    l=4u      $ same
+XKBP   BP    VSS   cap_cmim w=10u   l=10u     $ 150 fF on each floating stack node
+XKDP   DP    VSS   cap_cmim w=10u   l=10u     $ same
+XKD    D     VSS   cap_cmim w=8.1u  l=8.1u    $ 100 fF holds D and DB against the DAC gates
+XKDB   DB    VSS   cap_cmim w=8.1u  l=8.1u    $ same
+
+* ----------------------------------------------------------------------
 * Local wire
 * ----------------------------------------------------------------------
 

@@ -38,4 +38,14 @@ XMNP4  DN    PHI2DB DNP   VDD   sg13_hv_pmos w=6u   l=0.5u   $ same
 XMNN3  DN    D      VSS   VSS   sg13_hv_nmos w=1.5u l=0.5u   $ 0.2 pF; whole supply
 XMNN4  DN    PHI2DB VSS   VSS   sg13_hv_nmos w=1.5u l=0.5u   $ same
 
+* ----------------------------------------------------------------------
+* Kick loads
+* ----------------------------------------------------------------------
+* A stack node floats while both of its devices are off, and a phase edge
+* then kicked it a junction drop beyond the rail at ff_cold.
+XKPM   DPM   VSS   cap_cmim w=10u   l=10u     $ 150 fF on each stack node
+XKPP   DPP   VSS   cap_cmim w=10u   l=10u     $ same
+XKNM   DNM   VSS   cap_cmim w=10u   l=10u     $ same
+XKNP   DNP   VSS   cap_cmim w=10u   l=10u     $ same
+
 .ends dac_ctrl

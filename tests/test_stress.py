@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bridgeadc import MeasurementError  # noqa: E402
 from bridgeadc.stress import (  # noqa: E402
     flatten,
+    over_supply,
     peak_terminal_voltages,
     read_raw,
     read_subcircuits,
@@ -128,15 +129,43 @@ def test_stress_command(tmp_path):
     (tmp_path / "run.sp").write_text(DECK)
     (tmp_path / "cells.spice").write_text(CELLS)
     write_raw(tmp_path / "stress.raw", vectors(3.6))
-    result, figures = run_cli(tmp_path, "stress")
+    result, figures = run_cli(tmp_path, "stress", SIGNOFF_VDD="3.3")
     assert result.returncode == 0, result.stderr
     assert figures["peak_vgs_v"] == pytest.approx(3.6)
+    assert figures["over_supply_v"] == pytest.approx(0.3)
     assert figures["devices"] == 4
+
+
+def test_stress_command_without_supply_fails(tmp_path):
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    write_raw(tmp_path / "stress.raw", vectors(3.6))
+    result, _ = run_cli(tmp_path, "stress")
+    assert result.returncode != 0
+    assert "SIGNOFF_VDD" in result.stderr
+
+
+@pytest.mark.parametrize("mid_peak, out_low, over", [(3.6, 0.0, 0.3), (3.3, -0.5, 0.5), (3.3, 0.0, 0.0)])
+def test_over_supply_takes_the_worst_terminal(mid_peak, out_low, over):
+    peaks = peak_terminal_voltages(vectors(mid_peak, out_low), devices())
+    assert over_supply(peaks, 3.3) == pytest.approx(over)
+
+
+def test_over_supply_below_the_rails_is_negative():
+    peaks = peak_terminal_voltages(vectors(), devices())
+    assert over_supply(peaks, 3.6) == pytest.approx(-0.3)
+
+
+@pytest.mark.parametrize("vdd", [None, 0.0, -3.3])
+def test_over_supply_without_a_supply_fails(vdd):
+    peaks = peak_terminal_voltages(vectors(), devices())
+    with pytest.raises(MeasurementError):
+        over_supply(peaks, vdd)
 
 
 def test_stress_command_without_raw_fails(tmp_path):
     (tmp_path / "run.sp").write_text(DECK)
-    result, _ = run_cli(tmp_path, "stress")
+    result, _ = run_cli(tmp_path, "stress", SIGNOFF_VDD="3.3")
     assert result.returncode != 0
 
 
@@ -144,6 +173,6 @@ def test_stress_command_without_cells_fails(tmp_path):
     (tmp_path / "run.sp").write_text(DECK)
     (tmp_path / "run.log").write_text("")
     write_raw(tmp_path / "stress.raw", vectors(3.6))
-    result, _ = run_cli(tmp_path, "stress")
+    result, _ = run_cli(tmp_path, "stress", SIGNOFF_VDD="3.3")
     assert result.returncode != 0
     assert "cells.spice" in result.stderr

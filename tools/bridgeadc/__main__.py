@@ -24,6 +24,7 @@ from bridgeadc.bitstream import (  # noqa: E402
 from bridgeadc.settling import settle_time, step_settling  # noqa: E402
 from bridgeadc.stress import (  # noqa: E402
     flatten,
+    over_supply,
     peak_terminal_voltages,
     read_raw,
     read_subcircuits,
@@ -236,6 +237,7 @@ def stress(inputs, arguments):
     for key, (value, name) in peaks.items():
         print_figure(f"peak_{key}_v", value)
         print(f"bridgeadc stress: peak |{key.upper()}| of {value:.3f} V on {name}", file=sys.stderr)
+    print_figure("over_supply_v", over_supply(peaks, arguments.vdd))
     print_figure("devices", len(devices))
 
 
@@ -286,11 +288,15 @@ def main(argv=None):
 
     stress_parser = commands.add_parser("stress", parents=[common],
                                         help="peak MOS terminal voltages of the modulator")
+    stress_parser.add_argument("--vdd", type=float, default=environment_value("SIGNOFF_VDD"),
+                               help="analog supply in V (default $SIGNOFF_VDD)")
     stress_parser.set_defaults(run=stress, load=load_stress)
 
     arguments = parser.parse_args(argv)
     if not arguments.dir:
         parser.error("SIGNOFF_DIR is not set and --dir is not given")
+    if arguments.command == "stress" and arguments.vdd is None:
+        parser.error("SIGNOFF_VDD is not set and --vdd is not given")
     if arguments.command == "transfer" and arguments.vin is None:
         parser.error("SIGNOFF_VIN is not set and --vin is not given")
 

@@ -151,3 +151,10 @@ def peak_terminal_voltages(vectors, devices):
             if peak > peaks[key][0]:
                 peaks[key] = (peak, name)
     return peaks
+
+
+def over_supply(peaks, vdd):
+    """Largest |VGS|, |VDS| or |VGD| beyond the analog supply, in V."""
+    if not vdd or vdd <= 0:
+        raise MeasurementError(f"the supply {vdd} V is not a supply")
+    return max(value for value, _ in peaks.values()) - vdd
