@@ -168,8 +168,9 @@ proc interleave {order source drains gates dummy} {
 # ---- NMOS rows -------------------------------------------------------------
 set y 0.5
 
-# Tail, four fingers between dummies.
-set y [row nmos 10 2 {{6 {VSS VSS TAIL VSS TAIL VSS VSS} {VSS VBN VBN VBN VBN VSS}}} $y]
+# Tail, six fingers between dummies.
+set y [row nmos 10 2 {{8 {VSS VSS TAIL VSS TAIL VSS TAIL VSS VSS}
+                         {VSS VBN VBN VBN VBN VBN VBN VSS}}} $y]
 
 # Input pair, ABBA units of 2 x 18.75 um with a dummy finger at each end.
 # The dummies have gate, source and drain on TAIL, so LVS drops them.
@@ -177,12 +178,12 @@ set y [row nmos 18.75 1.5 [list [interleave ABBAABBAABBAABBA TAIL \
     {A FOLDN B FOLDP} {A INP B INN} TAIL]] $y]
 
 # Sinks, ABBA units of 2 x 6.375 um with dummies on VSS.
-set y [row nmos 6.375 6 [list [interleave ABBAABBA VSS \
+set y [row nmos 6.375 6 [list [interleave ABBAABBAABBA VSS \
     {A SINKN B SINKP} {A CMC B CMC} VSS]] $y]
 
 # Cascodes
-set y [row nmos 5 0.5 {{2 {SINKN OUTN SINKN} {VBNC VBNC}}
-                       {2 {SINKP OUTP SINKP} {VBNC VBNC}}} $y]
+set y [row nmos 5 0.5 {{3 {SINKN OUTN SINKN OUTN} {VBNC VBNC VBNC}}
+                       {3 {SINKP OUTP SINKP OUTP} {VBNC VBNC VBNC}}} $y]
 
 # CMFB switches, phase 2 to VCM and VBN, phase 1 to the outputs and CMC
 set y [row nmos 0.5 0.5 {{2 {VCM TOPP OUTP} {PHI2 PHI1}}
@@ -197,15 +198,15 @@ set y [row pmos 1 0.5 {{2 {VCM TOPP OUTP} {PHI2B PHI1B}}
                        {2 {VCM TOPN OUTN} {PHI2B PHI1B}}
                        {2 {VBN BOTN CMC}  {PHI2B PHI1B}}} $y]
 
-set y [row pmos 10 0.5 {{2 {FOLDN OUTN FOLDN} {VBPC VBPC}}
-                        {2 {FOLDP OUTP FOLDP} {VBPC VBPC}}} $y]
+set y [row pmos 10 0.5 {{3 {FOLDN OUTN FOLDN OUTN} {VBPC VBPC VBPC}}
+                        {3 {FOLDP OUTP FOLDP OUTP} {VBPC VBPC VBPC}}} $y]
 
-# Folding sources in two rows of 10 units, crossed so that both
-# centroids meet in the middle of the pair of rows.
-set y [row pmos 10 5 [list [interleave ABBAABBAAB VDD \
-    {A FOLDN B FOLDP} {A VBP B VBP} VDD]] $y]
-set y [row pmos 10 5 [list [interleave BAABBAABBA VDD \
-    {A FOLDN B FOLDP} {A VBP B VBP} VDD]] $y]
+# Folding sources, ABBA units of 2 x 9.375 um in four rows that swap
+# the pair from row to row.
+foreach order {ABBAABBA BAABBAAB ABBAABBA BAABBAAB} {
+    set y [row pmos 9.375 5 [list [interleave $order VDD \
+        {A FOLDN B FOLDP} {A VBP B VBP} VDD]] $y]
+}
 
 # ---- capacitors -------------------------------------------------------------
 # Top plates leave on TopMetal1 to the left and bottom plates on Metal5 to
