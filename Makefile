@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)/tools$(if $(PYTHONPATH),:$(PYTHONPATH))
 include mk/logic.mk
 include mk/layout.mk
 
-.PHONY: all deps convert check test signoff ofs-sweep clean
+.PHONY: all deps convert check test signoff ofs-sweep mismatch crossings clean
 
 all: cosim
 
@@ -27,11 +27,32 @@ deps:
 # Whole modulator at typical on one bridge input
 # ----------------------------------------------------------------------
 
+# signoff sim exits non-zero while a row of the transfer bench has no value
+# yet (the model's agreement), so the conversion counts as run when its
+# sinc2 mean error was printed.
 convert: deps cosim
-	$(SIGNOFF) sim signoff/modulator.toml transfer --corner tt --samples 0 --at vin=$(VIN)
+	@mkdir -p build
+	-$(SIGNOFF) sim signoff/modulator.toml transfer --corner tt --samples 0 --at vin=$(VIN) \
+	  2>&1 | tee build/convert.log
+	@grep -Eq 'mean_error=[0-9]' build/convert.log || \
+	  { echo "convert: the transfer run printed no sinc2 mean (build/convert.log)" >&2; exit 1; }
 
 ofs-sweep: deps
 	$(SIGNOFF) sim signoff/modulator.toml ofs_sweep --corner tt
+
+# ----------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------
+
+# One bench a block, the shortest that holds it.
+CROSSING_BENCHES := ota1_dc ota2_loop clockgen ls_up comparator int1_step ofs_sweep
+
+mismatch: deps layout
+	$(PYTHON) -m bridgeadc.records mismatch signoff/modulator.toml --samples 40 --out doc/mismatch.rst
+
+crossings: deps layout
+	$(PYTHON) -m bridgeadc.records crossings crossings/blocks.toml \
+	  --benches $(CROSSING_BENCHES) --out doc/crossings.rst
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

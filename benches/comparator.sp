@@ -39,9 +39,22 @@ RRST   rsts   rstb  1k
 * Input, OTA B outputs through 1 kOhm
 * ----------------------------------------------------------------------
 
-* -1 mV, +1 mV and -1 mV for the decision cycles, then a ramp up and down
-VDIFF  vd     0  pwl(0 -1m 700n -1m 701n 1m 1100n 1m 1101n -1m
-+                    1500n -3m 13.2u 3m 24.9u -3m)
+* The input is the sum of three programs, one a pass (mode 1 to 3), on
+* top of vbase: a coarse ramp that finds the threshold within 2 mV, a
+* fine ramp up and down around it for offset and hysteresis, and the
+* decision cycles at -1 mV, +1 mV and -1 mV about the fine threshold.
+* Centring on the measured threshold keeps the 1 mV overdrive exact
+* when mismatch moves the offset by several millivolts.
+.param mode=1 vbase=0
+.param on1={mode == 1 ? 1 : 0}
+.param on2={mode == 2 ? 1 : 0}
+.param on3={mode == 3 ? 1 : 0}
+VCOARSE vd  vd1 pwl(0 {-20m*on1} 400n {-20m*on1} {400n+20*period} {20m*on1})
+VFINE   vd1 vd2 pwl(0 {-3m*on2} 400n {-3m*on2} {400n+30*period} {3m*on2}
++                   {400n+60*period} {-3m*on2})
+VDECIDE vd2 vd3 pwl(0 {-1m*on3} 700n {-1m*on3} 701n {1m*on3} 1100n {1m*on3}
++                   1101n {-1m*on3})
+VBASE   vd3 0   {vbase}
 BINP   inps   0  v={vcm}+v(vd)/2
 BINN   inns   0  v={vcm}-v(vd)/2
 RINP   inps   inp  1k
@@ -71,7 +84,41 @@ XC5    dout   vss  cap_cmim w=25.8u l=25.8u
 * ----------------------------------------------------------------------
 
 .control
-tran 0.5n 25u
+let mid  = supply/2
+let high = 0.9*supply
+let low  = 0.1*supply
+set mid  = $&mid
+set high = $&high
+set low  = $&low
+
+* coarse threshold, 2 mV a cycle from -20 mV (four sigma of the offset)
+tran 0.5n 8.3125u
+meas tran tcoarse when v(d)=$mid td=400n rise=1
+meas tran vcoarse find v(vd) at=tcoarse
+let centre = vcoarse - 1m
+set centre = $&centre
+
+* fine thresholds, 0.2 mV a cycle over +-3 mV about the coarse one
+alterparam mode = 2
+alterparam vbase = $centre
+reset
+tran 0.5n 23.9375u
+meas tran tup   when v(d)=$mid td=400n rise=1
+meas tran tdown when v(d)=$mid td=12.11875u fall=1
+meas tran vup   find v(vd) at=tup
+meas tran vdown find v(vd) at=tdown
+let hysteresis_mv = 1e3*(vup - vdown)
+let offset_mv = 1e3*(vup + vdown)/2
+let threshold = (vup + vdown)/2
+set threshold = $&threshold
+echo "hysteresis_mv = $&hysteresis_mv"
+echo "offset_mv = $&offset_mv"
+
+* decision cycles about the fine threshold
+alterparam mode = 3
+alterparam vbase = $threshold
+reset
+tran 0.5n 1.96u
 let mid  = supply/2
 let high = 0.9*supply
 let low  = 0.1*supply
@@ -85,14 +132,6 @@ meas tran tdec2 trig v(strb) val=$&mid td=800n  rise=1 targ v(d) val=$&high td=8
 meas tran tdec3 trig v(strb) val=$&mid td=1200n rise=1 targ v(d) val=$&low  td=1200n fall=1
 compose decisions values $&tdec1 $&tdec2 $&tdec3
 let decision_ns = 1e9*vecmax(decisions)
-
-* thresholds on the slow ramp, 0.2 mV a cycle
-meas tran tup   when v(d)=$&mid td=1500n rise=1
-meas tran tdown when v(d)=$&mid td=13.2u fall=1
-meas tran vup   find v(vd) at=tup
-meas tran vdown find v(vd) at=tdown
-let hysteresis_mv = 1e3*(vup - vdown)
-let offset_mv = 1e3*(vup + vdown)/2
 
 * loads: DOUT through ls_down, DAC lines after phi2d (cycle 2, D = 1)
 let lmid = logic/2
@@ -121,8 +160,6 @@ meas tran icmp avg i(VDD) from=440.625n to=1.953125u
 let power_uw = -1e6*icmp*supply
 
 echo "decision_ns = $&decision_ns"
-echo "hysteresis_mv = $&hysteresis_mv"
-echo "offset_mv = $&offset_mv"
 echo "power_uw = $&power_uw"
 echo "reset_d_v = $&reset_d_v"
 echo "dout_delay_ns = $&dout_delay_ns"

@@ -110,6 +110,11 @@ set noaskquit
 op
 let current_ua = -i(vdda)*1e6
 echo "current_ua = $&current_ua"
+
+* Each copy's outputs close on its inputs through 1 GOhm at DC, so the
+* differential output of the phase 1 copy is its input offset.
+let offset_mv = (v(aoutp)-v(aoutn))*1e3
+echo "offset_mv = $&offset_mv"
 print v(aoutp) v(aoutn) v(asump) v(xa.cmc) v(boutp) v(boutn) v(bsump) v(xb.cmc) v(vbn)
 
 * differential voltage injection

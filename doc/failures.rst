@@ -93,6 +93,18 @@ First integrator settling at ss_hot
    *Fix:* the first integrator's gates grew to 3.5u/7u; 153.1 ns at
    ss_hot.
 
+Settling margin too thin for the drawn integrator
+   *Failure:* int1_settling stood at 152.1 ns against 160 ns at ss_hot on
+   the schematic, which left no room for the wiring of the drawn cell.
+   *Cause:* OTA A slewed for most of the step at its 80 uA tail, and
+   its folding sources carried only part of the tail, so a cascode
+   starved while slewing.
+   *Fix:* the tail went to 120 uA and the folding sources to the whole
+   tail (300u/5u), with the cascodes and sinks scaled to match. On the
+   schematic int1_step gave 132.96 ns at ss_hot and 133.51 ns at ss_cold,
+   and ota1_dc 82.6 dB worst gain and 58.0 nV/rtHz at ss_hot
+   (``signoff sim`` runs of int1_step and ota1_dc).
+
 Comparator
 ==========
 
@@ -103,6 +115,34 @@ SR latch driven from unequal loads
    differently, so the latch resolved one way earlier.
    *Fix:* equal inverters on both latch nodes feed the SR latch, and the
    latch now shows less than 0.2 mV of hysteresis at typical.
+
+Stack and latch nodes beyond the supply at ff_cold
+   *Failure:* with the level shifter mended, the stress bench still
+   found comparator and DAC-gating devices at 3.8 to 4.0 V at ff_cold.
+   *Cause:* the internal nodes of the SR latch's series stacks and of the
+   dac_ctrl gates float while their stack is off, and each clock edge
+   couples gate charge into them.
+   *Fix:* cap_cmim kick loads on those nodes: 50 fF on the
+   regenerative outputs, 25 fF on the preamplifier's loads, 150 fF on
+   the SR stack nodes and the dac_ctrl stack nodes, and 100 fF on D and
+   Db. The largest terminal voltage beyond the supply is now 0.099 V
+   at ff_cold (3.699 V on a clock generator start gate) and 0.089 V at
+   tt (``signoff sim`` runs of stress, schematic), and it is held by
+   the over_supply row at every corner. The comparator's decision time
+   at ss_hot went from 3.21 ns to 8.01 ns with these loads, against the
+   20 ns row.
+
+Comparator bench lost its threshold under mismatch
+   *Failure:* three of four mismatch samples of the comparator bench
+   failed, because their thresholds fell outside the bench's +-3 mV
+   ramp and the decision cycles at +-1 mV about 0 V did not flip D.
+   *Cause:* the comparator's offset sigma is about 5 mV at tt (four
+   samples), so the bench's fixed input program only suited the
+   unmatched netlist.
+   *Fix:* the bench runs three passes in one sample: a coarse ramp of
+   2 mV a cycle over +-20 mV, a fine ramp of 0.2 mV a cycle over +-3 mV
+   about the coarse threshold, and the decision cycles at +-1 mV about
+   the fine threshold. A run costs about 50 CPU-s at tt against 35.
 
 Clock generator
 ===============
@@ -146,6 +186,19 @@ Operating point of the clock generator
 
 Level shifter
 =============
+
+Latch nodes beyond the rails at ff_cold
+   *Failure:* the stress bench found 4.09 V across the clock level
+   shifter's cross-coupled pmos at ff_cold, because CLKHB dipped below
+   ground when CLK fell.
+   *Cause:* the latch nodes drove the clock generator's inputs directly,
+   and the gate charge of the loads and of the pull-downs kicked the
+   high-impedance latch node past the rail on each edge.
+   *Fix:* the latch nodes (LB, LT) drive two output inverters (4u/2u,
+   0.5 um) and carry a 38 fF cap_cmim each, which takes the kick. The
+   latch node now dips 0.08 V below ground at ff_cold, and the delay is
+   2.43 ns at ff_cold, 4.04 ns at tt and 7.57 ns at ss_hot (``signoff
+   sim`` runs of ls_up, schematic).
 
 Level shifter larger than needed
    *Failure:* the first level shifter used more devices than its delay

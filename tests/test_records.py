@@ -1,0 +1,114 @@
+# ============================================================================
+# test_records.py    Known answers for the mismatch and crossing records
+# ============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+from bridgeadc import MeasurementError  # noqa: E402
+from bridgeadc.records import (  # noqa: E402
+    misses,
+    read_figures,
+    read_rows,
+    read_seed,
+    sample_figures,
+    summary,
+    worst_sample,
+)
+
+MAX_ROW = {"name": "delay", "max": 20}
+MIN_ROW = {"name": "gap", "min": 3}
+
+
+# ---- parsing -----------------------------------------------------------------
+
+def test_figures_read_from_a_log():
+    log = "Circuit: x\noffset_mv = -6.17746\nnot a figure\ndecision_ns = 4.61164\n"
+    assert read_figures(log) == {"offset_mv": -6.17746, "decision_ns": 4.61164}
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(MeasurementError):
+        read_figures("offset_mv = 1.2.3\n")
+
+
+def test_seed_read_from_deck():
+    assert read_seed("* deck\n.option seed=17 method=gear reltol=1e-4\n") == 17
+
+
+def test_deck_without_seed_fails():
+    with pytest.raises(MeasurementError):
+        read_seed(".option method=gear\n")
+
+
+def test_row_lines_read():
+    text = ("comparator tt: decision_ns=4.6\n"
+            "row comparator_decision, met on the schematic: 4.65956 ns (at most 20) at tt\n")
+    (row,) = read_rows(text)
+    assert row["row"] == "comparator_decision"
+    assert row["status"] == "met on the schematic"
+    assert row["value"] == "4.65956" and row["unit"] == "ns"
+    assert row["limit"] == "at most 20" and row["corner"] == "tt"
+
+
+def test_unparsed_row_line_fails():
+    with pytest.raises(MeasurementError):
+        read_rows("row comparator_decision garbled\n")
+
+
+# ---- statistics --------------------------------------------------------------
+
+def test_summary_known_answer():
+    stats = summary([1.0, 2.0, 3.0, 4.0])
+    assert stats["mean"] == pytest.approx(2.5)
+    assert stats["sigma"] == pytest.approx(math.sqrt(5.0 / 3.0))
+    assert (stats["least"], stats["greatest"]) == (1.0, 4.0)
+
+
+def test_summary_of_nothing_fails():
+    with pytest.raises(MeasurementError):
+        summary([])
+
+
+@pytest.mark.parametrize("samples", [[(1, 5.0), (2, 9.0)], [(2, 9.0), (1, 5.0)]])
+def test_worst_of_a_max_row_is_the_largest(samples):
+    assert worst_sample(samples, MAX_ROW) == (2, 9.0)
+
+
+@pytest.mark.parametrize("samples", [[(1, 5.0), (2, 4.0)], [(2, 4.0), (1, 5.0)]])
+def test_worst_of_a_min_row_is_the_smallest(samples):
+    assert worst_sample(samples, MIN_ROW) == (2, 4.0)
+
+
+def test_worst_of_a_window_row_is_the_farthest_out():
+    row = {"name": "step", "min": 47.7, "max": 58.3}
+    assert worst_sample([(1, 47.0), (2, 59.5)], row) == (2, 59.5)
+    assert worst_sample([(2, 59.5), (1, 46.0)], row) == (1, 46.0)
+
+
+def test_misses_against_each_bound():
+    assert misses([(1, 21.0), (2, 19.0)], MAX_ROW) == [(1, 21.0)]
+    assert misses([(1, 2.5), (2, 3.5)], MIN_ROW) == [(1, 2.5)]
+
+
+# ---- sample folders ----------------------------------------------------------
+
+def test_failed_sample_has_no_figures(tmp_path):
+    for index, log in ((1, "gap_ns = 4.1\n"), (2, "Error: timestep too small\n")):
+        folder = tmp_path / "clockgen" / f"tt_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "run.sp").write_text(f".option seed={index + 10}\n")
+        (folder / "run.log").write_text(log)
+    found = sample_figures(tmp_path, "clockgen", "tt", 2)
+    assert found == [(1, 11, {"gap_ns": 4.1}), (2, 12, {})]
+
+
+def test_missing_sample_folder_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        sample_figures(tmp_path, "clockgen", "tt", 1)
