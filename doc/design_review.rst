@@ -87,10 +87,11 @@ severity, the fix taken and the sign-off row or test that covers it.
        3.3 V drain-source rating.
      - moderate
      - Every device with the whole supply across a junction or its
-       gate uses a length of 0.5 um or more. The report of peak
-       terminal voltages at ff_cold and the datasheet's statement of
-       the overstress are not built yet.
-     - not built yet (listed in signoff/pending)
+       gate uses a length of 0.5 um or more. The stress bench prints
+       the peak terminal voltages at ff_cold against the 3.3 V rating.
+       The datasheet's statement of the overstress is not built yet.
+     - peak_vgs and peak_vds (printed), datasheet (listed in
+       signoff/pending)
    * - R9
      - Nothing set the common mode of either OTA's summing nodes. The
        DAC bottom plates were only shorted in phase 1, so any level was
@@ -112,3 +113,36 @@ severity, the fix taken and the sign-off row or test that covers it.
        lower margin. Phase 1 is the lower one for OTA A: 76.9 degrees
        against 102.9 in phase 2 at tt (signoff sim ota1_loop, schematic).
      - ota1_phase_margin, ota2_phase_margin and their common-mode rows
+   * - R12
+     - The clock level shifter's latch nodes drove their loads directly,
+       so CLKHB dipped below ground at ff_cold and its pmos saw 4.09 V,
+       0.49 V beyond the supply (stress bench in the CI run of ef539ad).
+     - moderate
+     - Output inverters and 38 fF kick loads on the latch nodes, and
+       kick loads on the comparator's and dac_ctrl's floating stack
+       nodes. The largest terminal voltage beyond the supply fell to
+       0.099 V at ff_cold (signoff sim stress, schematic).
+     - over_supply at every corner, with peak_vgs and peak_vds printed
+       against the 3.3 V rating at ff_cold
+   * - R13
+     - int1_settling stood at 152.1 ns against 160 ns at ss_hot on the
+       schematic, too little room for the drawn integrator's wiring.
+     - moderate
+     - OTA A's tail went to 120 uA with the folding sources carrying the
+       whole tail: 132.96 ns at ss_hot and 133.51 ns at ss_cold on the
+       schematic (signoff sim int1_step).
+     - int1_settling on the extracted first integrator at every corner,
+       and int1_settling_mismatch
+   * - R14
+     - The transfer rows run with OFS_EN low, while in normal operation
+       the array is enabled at the code that the search found, so no
+       transfer row converts with the array moving charge.
+     - moderate
+     - The calibration read-out is a conversion with the array enabled
+       at the found code, and its residual is held at every corner and
+       at three offsets at tt. ofs_sweep holds each code's correction
+       through the first integrator. A DC transfer sweep with the array
+       enabled is not run on transistors. The model's SNDR bench runs
+       with the array enabled and is not built yet.
+     - calibration, calibration_typical, ofs_step_min, ofs_step_max,
+       sndr (not built yet)
