@@ -56,6 +56,13 @@ xint2  vdd 0 x1p x1n vrefp vrefn vcm x2p x2n vbn vbnc vbp vbpc
 + v(xint1.xota.cmc)=0.88 v(xint2.xota.cmc)=0.92
 .option reltol=1e-5
 
+* The operating point at ss_cold fails gmin and source stepping, on the
+* schematic OTA A and the extracted one alike, and the transient fallback
+* leaves the start undefined. 1 TOhm from every node to ground lets it
+* converge, and over the 3.1 us run it drains even a 100 fF node by only
+* 31 ppm, well inside the 0.05 % band.
+.option rshunt=1e12
+
 .tran 0.1n {ncycles*per} 0 0.5n
 
 .control

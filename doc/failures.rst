@@ -105,6 +105,19 @@ Settling margin too thin for the drawn integrator
    and ota1_dc 82.6 dB worst gain and 58.0 nV/rtHz at ss_hot
    (``signoff sim`` runs of int1_step and ota1_dc).
 
+Settling bench operating point at ss_cold
+   *Failure:* int1_step at ss_cold gave no figure. Its operating point
+   failed gmin and source stepping and fell back to a transient one,
+   which the settling post-processing refuses. This happened with the
+   schematic OTA A and the extracted one alike, after the kick loads
+   were added to the level shifter and the DAC gating.
+   *Cause:* not found inside the solver. A resistive path from every
+   node to ground is enough for the operating point to converge.
+   *Fix:* the bench sets rshunt to 1 TOhm. At ss_cold int1_step gave
+   131.99 ns with the schematic OTA A and 133.90 ns with the extracted
+   one, and 133.49 ns extracted at ss_hot (``signoff sim`` runs of
+   int1_step).
+
 Comparator
 ==========
 
@@ -243,6 +256,36 @@ Output common modes off target
 Bias lines disturbed by switching
    *Failure:* the bias lines moved with each clock phase.
    *Fix:* decoupling capacitors on the bias lines inside the bias cell.
+
+OTA A layout
+============
+
+Generated device pads under the minimum metal area
+   *Failure:* DRC of the first drawing flagged Metal1 and Metal2 areas
+   (M1.d, M2.d) on the kit's generated devices.
+   *Cause:* a generated device's contact pads are smaller than the
+   minimum area until they are wired, and the gate contact of a short
+   gate is the smallest.
+   *Fix:* the script adds a Metal1 pad over every gate contact and draws
+   0.6 um square pads at every via stack.
+
+Guard ring too narrow for the thick-oxide marker
+   *Failure:* DRC flagged TGO.f on the guard rings around the hv device
+   rows.
+   *Cause:* the minimum-width ring leaves a ThickGateOx strip narrower
+   than the rule allows.
+   *Fix:* the ring diffusion is drawn 0.4 um wide.
+
+Planted cascode fault lost its hold
+   *Failure:* the planted fault that ties the NMOS output cascode gates
+   to VBN no longer applied once OTA A moved to the 120 uA tail, and
+   with OTA A simulated from its layout a change to the schematic alone
+   would not have reached any bench.
+   *Cause:* the patch carried the old device sizes as context, and a
+   drawn cell is simulated from the extraction of its layout.
+   *Fix:* the patch was cut again against the present schematic and
+   draws the same slip in the layout script, and the fault rebuilds the
+   layout before its run.
 
 Calibration logic
 =================
