@@ -109,8 +109,7 @@ Settling bench operating point at ss_cold
    *Failure:* int1_step at ss_cold gave no figure. Its operating point
    failed gmin and source stepping and fell back to a transient one,
    which the settling post-processing refuses. This happened with the
-   schematic OTA A and the extracted one alike, after the kick loads
-   were added to the level shifter and the DAC gating.
+   schematic OTA A and the extracted one alike.
    *Cause:* not found inside the solver. A resistive path from every
    node to ground is enough for the operating point to converge.
    *Fix:* the bench sets rshunt to 1 TOhm. At ss_cold int1_step gave
