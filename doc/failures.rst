@@ -286,6 +286,18 @@ Planted cascode fault lost its hold
    draws the same slip in the layout script, and the fault rebuilds the
    layout before its run.
 
+Planted fault simulated on the old drawing
+   *Failure:* with the cascode fault planted, ota1_gain still gave the
+   clean figures (82.58 dB worst at ss_hot), and the extracted cascode
+   gates were still on VBNC.
+   *Cause:* the faulted script stopped on a Tcl error, because VBNC then
+   reached no device and its column had no extent, but Magic exited 0
+   and the layout rule found the old GDS in place.
+   *Fix:* the layout rule removes the GDS before Magic runs, and a port
+   that reaches no device gets a stub column for its label. With the
+   fault, ota1_gain falls to 46.47 dB at ss_hot on the extracted layout
+   (``signoff run`` of the ota1_gain row on a patched copy).
+
 Calibration logic
 =================
 

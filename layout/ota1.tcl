@@ -247,6 +247,10 @@ foreach {side top bottom topoffset bottomoffset} {
 set ports {VDD VSS INP INN OUTP OUTN VCM VBN VBNC VBP VBPC PHI1 PHI1B PHI2 PHI2B}
 foreach net $nets {
     set x $column($net)
+    # A port that reaches no device keeps a stub for its label.
+    if {![dict exists $extent $net]} {
+        dict set extent $net {0.5 0.5}
+    }
     lassign [dict get $extent $net] low high
     set high [expr {max($high, $low + 0.5)}]
     rect metal4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]

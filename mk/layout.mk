@@ -18,8 +18,11 @@ LAYOUT_PNG    := $(LAYOUT_CELLS:%=doc/layout/%.png)
 # Each script runs from the project root and writes build/layout/CELL.gds.
 layout: $(LAYOUT_GDS)
 
+# Magic exits 0 after a Tcl error, so the old GDS is removed first and a
+# script that stops early leaves no file for the test below.
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null > build/layout/$*.log 2>&1 \
 	  || { cat build/layout/$*.log; exit 1; }
 	test -s $@ || { cat build/layout/$*.log; echo "layout: $@ was not written" >&2; exit 1; }
