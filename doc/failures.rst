@@ -259,18 +259,10 @@ Bias lines disturbed by switching
 OTA A layout
 ============
 
-Generated device pads under the minimum metal area
-   *Failure:* DRC of the first drawing flagged Metal1 and Metal2 areas
-   (M1.d, M2.d) on the kit's generated devices.
-   *Cause:* a generated device's contact pads are smaller than the
-   minimum area until they are wired, and the gate contact of a short
-   gate is the smallest.
-   *Fix:* the script adds a Metal1 pad over every gate contact and draws
-   0.6 um square pads at every via stack.
-
 Guard ring too narrow for the thick-oxide marker
-   *Failure:* DRC flagged TGO.f on the guard rings around the hv device
-   rows.
+   *Failure:* with the kit's minimum-width guard rings, DRC flagged
+   TGO.f (ThickGateOx at least 0.86 um wide) at eight places on the
+   rings around the hv device rows.
    *Cause:* the minimum-width ring leaves a ThickGateOx strip narrower
    than the rule allows.
    *Fix:* the ring diffusion is drawn 0.4 um wide.

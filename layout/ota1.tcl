@@ -114,7 +114,7 @@ proc row {type w l segments ybase} {
         for {set k 0} {$k < $nf} {incr k} {
             set net [lindex $gates $k]
             set gx [expr {$originx + ($k - ($nf - 1) / 2.0) * $pitch}]
-            # The gate contact's own Metal1 is under the minimum area for short gates.
+            # Metal1 pad over the gate contact
             set padhalf [expr {($l - 0.12) / 2.0}]
             rect metal1 [expr {$gx - $padhalf}] [expr {$top + 0.115}] [expr {$gx + $padhalf}] [expr {$top + 0.415}]
             rect metal2 [expr {$gx - 0.1}] [expr {$top + 0.2}] [expr {$gx + 0.1}] [expr {$gatey($net) + 0.15}]
