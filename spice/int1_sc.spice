@@ -99,22 +99,4 @@ XCIN6   SUMN OUTN cap_cmim w=25.77u l=25.77u                  $ same
 XCIN7   SUMN OUTN cap_cmim w=25.77u l=25.77u                  $ same
 XCIN8   SUMN OUTN cap_cmim w=25.77u l=25.77u                  $ same
 
-* ----------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------
-
-* bottom plates carry the MIM's own plate-to-substrate capacitance too
-XWCSBP  CSBP VSS cparasitic c=40f
-XWCSBN  CSBN VSS cparasitic c=40f
-XWCDBP  CDBP VSS cparasitic c=40f
-XWCDBN  CDBN VSS cparasitic c=40f
-XWCSTP  CSTP VSS cparasitic c=15f
-XWCSTN  CSTN VSS cparasitic c=15f
-XWTOPP  TOPP VSS cparasitic c=20f
-XWTOPN  TOPN VSS cparasitic c=20f
-XWSUMP  SUMP VSS cparasitic c=30f
-XWSUMN  SUMN VSS cparasitic c=30f
-XWOUTP  OUTP VSS cparasitic c=60f
-XWOUTN  OUTN VSS cparasitic c=60f
-
 .ends int1_sc

@@ -31,11 +31,6 @@ XMG5P   G2   PHI2D  VDD   VDD  sg13_hv_pmos w=4u   l=0.5u     $ same
 XMG6N   V    VB     VSS   VSS  sg13_hv_nmos w=2u   l=0.5u     $ V driver, 25 fF of TG gates in a few ns
 XMG6P   V    VB     VDD   VDD  sg13_hv_pmos w=4u   l=0.5u     $ twice the nmos width
 
-XWP1    P1   VSS  cparasitic c=25f
-XWP1B   P1B  VSS  cparasitic c=25f
-XWV     V    VSS  cparasitic c=25f
-XWVB    VB   VSS  cparasitic c=25f
-
 * ----------------------------------------------------------------------
 * Bit 3, 8 units a side
 * ----------------------------------------------------------------------
@@ -54,7 +49,6 @@ XCP3U4  TOPP  BP3  cap_cmim w=5.89u l=5.89u                   $ same
 XCP3U5  TOPP  BP3  cap_cmim w=5.89u l=5.89u                   $ same
 XCP3U6  TOPP  BP3  cap_cmim w=5.89u l=5.89u                   $ same
 XCP3U7  TOPP  BP3  cap_cmim w=5.89u l=5.89u                   $ same
-XWBP3   BP3  VSS  cparasitic c=19f
 
 XMRN3N  RN3  C3B  VREFN VSS  sg13_hv_nmos w=1u   l=0.5u       $ same
 XMRN3P  RN3  C3B  VREFP VDD  sg13_hv_pmos w=2u   l=0.5u       $ same
@@ -70,7 +64,6 @@ XCN3U4  TOPN  BN3  cap_cmim w=5.89u l=5.89u                   $ same
 XCN3U5  TOPN  BN3  cap_cmim w=5.89u l=5.89u                   $ same
 XCN3U6  TOPN  BN3  cap_cmim w=5.89u l=5.89u                   $ same
 XCN3U7  TOPN  BN3  cap_cmim w=5.89u l=5.89u                   $ same
-XWBN3   BN3  VSS  cparasitic c=19f
 
 * ----------------------------------------------------------------------
 * Bit 2, 4 units a side
@@ -86,7 +79,6 @@ XCP2U0  TOPP  BP2  cap_cmim w=5.89u l=5.89u                   $ 53 fF unit, 5.89
 XCP2U1  TOPP  BP2  cap_cmim w=5.89u l=5.89u                   $ same
 XCP2U2  TOPP  BP2  cap_cmim w=5.89u l=5.89u                   $ same
 XCP2U3  TOPP  BP2  cap_cmim w=5.89u l=5.89u                   $ same
-XWBP2   BP2  VSS  cparasitic c=11f
 
 XMRN2N  RN2  C2B  VREFN VSS  sg13_hv_nmos w=1u   l=0.5u       $ same
 XMRN2P  RN2  C2B  VREFP VDD  sg13_hv_pmos w=2u   l=0.5u       $ same
@@ -98,7 +90,6 @@ XCN2U0  TOPN  BN2  cap_cmim w=5.89u l=5.89u                   $ same
 XCN2U1  TOPN  BN2  cap_cmim w=5.89u l=5.89u                   $ same
 XCN2U2  TOPN  BN2  cap_cmim w=5.89u l=5.89u                   $ same
 XCN2U3  TOPN  BN2  cap_cmim w=5.89u l=5.89u                   $ same
-XWBN2   BN2  VSS  cparasitic c=11f
 
 * ----------------------------------------------------------------------
 * Bit 1, 2 units a side
@@ -112,7 +103,6 @@ XMVP1N  BP1  V    VCM   VSS  sg13_hv_nmos w=1.5u l=0.5u       $ VCM TG nmos, hol
 XMVP1P  BP1  VB   VCM   VDD  sg13_hv_pmos w=3u   l=0.5u       $ twice the nmos width
 XCP1U0  TOPP  BP1  cap_cmim w=5.89u l=5.89u                   $ 53 fF unit, 5.89 um square
 XCP1U1  TOPP  BP1  cap_cmim w=5.89u l=5.89u                   $ same
-XWBP1   BP1  VSS  cparasitic c=7f
 
 XMRN1N  RN1  C1B  VREFN VSS  sg13_hv_nmos w=1u   l=0.5u       $ same
 XMRN1P  RN1  C1B  VREFP VDD  sg13_hv_pmos w=2u   l=0.5u       $ same
@@ -122,7 +112,6 @@ XMVN1N  BN1  V    VCM   VSS  sg13_hv_nmos w=1.5u l=0.5u       $ same
 XMVN1P  BN1  VB   VCM   VDD  sg13_hv_pmos w=3u   l=0.5u       $ same
 XCN1U0  TOPN  BN1  cap_cmim w=5.89u l=5.89u                   $ same
 XCN1U1  TOPN  BN1  cap_cmim w=5.89u l=5.89u                   $ same
-XWBN1   BN1  VSS  cparasitic c=7f
 
 * ----------------------------------------------------------------------
 * Bit 0, 1 unit a side
@@ -135,7 +124,6 @@ XMSP0P  RP0  P1B  BP0   VDD  sg13_hv_pmos w=3u   l=0.5u       $ twice the nmos w
 XMVP0N  BP0  V    VCM   VSS  sg13_hv_nmos w=1.5u l=0.5u       $ VCM TG nmos, holds the plates in phase 2 and when disabled
 XMVP0P  BP0  VB   VCM   VDD  sg13_hv_pmos w=3u   l=0.5u       $ twice the nmos width
 XCP0U0  TOPP  BP0  cap_cmim w=5.89u l=5.89u                   $ 53 fF unit, 5.89 um square
-XWBP0   BP0  VSS  cparasitic c=5f
 
 XMRN0N  RN0  C0B  VREFN VSS  sg13_hv_nmos w=1u   l=0.5u       $ same
 XMRN0P  RN0  C0B  VREFP VDD  sg13_hv_pmos w=2u   l=0.5u       $ same
@@ -144,6 +132,5 @@ XMSN0P  RN0  P1B  BN0   VDD  sg13_hv_pmos w=3u   l=0.5u       $ same
 XMVN0N  BN0  V    VCM   VSS  sg13_hv_nmos w=1.5u l=0.5u       $ same
 XMVN0P  BN0  VB   VCM   VDD  sg13_hv_pmos w=3u   l=0.5u       $ same
 XCN0U0  TOPN  BN0  cap_cmim w=5.89u l=5.89u                   $ same
-XWBN0   BN0  VSS  cparasitic c=5f
 
 .ends ofs_array

@@ -1,0 +1,427 @@
+# ======================================================================
+# int1_sc.tcl          First integrator switches and capacitors
+# ======================================================================
+
+drc off
+snap internal
+units microns
+load int1_sc -silent
+box 0 0 0 0
+
+# ----------------------------------------------------------------------
+# Drawing helpers
+# ----------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc pin {name layer x y} {
+    box $x $y $x $y
+    label $name c $layer
+    port make
+}
+
+# Place a generated cell with its boundary centred on (x, y).
+proc place {cell name x y halfx halfy} {
+    box [expr {$x - $halfx}] [expr {$y - $halfy}] \
+        [expr {$x - $halfx}] [expr {$y - $halfy}]
+    getcell $cell
+    identify $name
+}
+
+# ----------------------------------------------------------------------
+# Capacitor array
+# ----------------------------------------------------------------------
+
+# Cs, Cd and Ci are 24 units of 1 pF in a 6 x 4 grid. Every capacitor's
+# units sit in pairs point-symmetric about the grid centre, so each has
+# its centroid there, and the grid is its own mirror image with P and N
+# exchanged. A ring of dummy units, both plates on VSS, surrounds it.
+# Top plates (TopMetal1) carry the summing-node side and bottom plates
+# (Metal5) the driven side.
+set unit_half  13.485
+set plate_half 12.685
+set pitch_x    29.0
+set pitch_y    43.0
+set centre_x   [expr {2.5 * $pitch_x}]
+
+set grid {
+    {Ip In Dp Dn Ip In}
+    {In Ip Sp Sn In Ip}
+    {Ip In Sn Sp Ip In}
+    {In Ip Dn Dp In Ip}
+}
+array set top_net    {Ip SUMP In SUMN Sp CSTP Sn CSTN Dp TOPP Dn TOPN}
+array set bottom_net {Ip OUTP In OUTN Sp CSBP Sn CSBN Dp CDBP Dn CDBN}
+
+set params [dict merge [sg13g2::cap_cmim_defaults] {w 25.77 l 25.77}]
+box 0 0 0 0
+magic::gencell sg13g2::cap_cmim cunit_seed {*}$params
+set cap_cell [instance list celldef cunit_seed]
+select cell cunit_seed
+delete
+
+for {set r -1} {$r <= 4} {incr r} {
+    for {set c -1} {$c <= 6} {incr c} {
+        place $cap_cell c_${c}_$r [expr {$c * $pitch_x}] [expr {$r * $pitch_y}] \
+            $unit_half $unit_half
+    }
+}
+
+# Spines beside the array, P nets on the left and N nets mirrored
+set left_edge [expr {-$pitch_x - $unit_half - 1.0}]
+array set spine_offset {OUTP 2.5 SUMP 5.5 CDBP 8.5 TOPP 11.5 CSBP 14.5 CSTP 17.5}
+array set spine_x {}
+foreach net [array names spine_offset] {
+    set x [expr {$left_edge - $spine_offset($net)}]
+    set spine_x($net) $x
+    set spine_x([string range $net 0 end-1]N) [expr {2 * $centre_x - $x}]
+}
+proc spine_layer {net} {
+    if {[string match {[CO]?B?} $net] || [string match OUT? $net]} { return m5 }
+    return m6
+}
+array set spine_low  {}
+array set spine_high {}
+
+# Channel tracks. Above row r run the TopMetal2 tracks of row r's top
+# plates and the Metal4 tracks of row r+1's bottom plates. A P net runs
+# to the left spine and an N net to the right one, and two nets share a
+# track where their spans do not overlap.
+proc track_y {r k} {
+    global pitch_y unit_half
+    return [expr {$r * $pitch_y + $unit_half + 2.0 + 4.0 * $k}]
+}
+
+proc assign_tracks {spans} {
+    set taken {}
+    set result {}
+    foreach {net lo hi} $spans {
+        set k 0
+        while 1 {
+            set free 1
+            foreach {tk tlo thi} $taken {
+                if {$tk == $k && $lo < $thi + 4.0 && $hi > $tlo - 4.0} { set free 0 }
+            }
+            if {$free} break
+            incr k
+        }
+        lappend taken $k $lo $hi
+        lappend result $net $k
+    }
+    return $result
+}
+
+for {set r 0} {$r < 4} {incr r} {
+    set row [lindex $grid $r]
+    set cy [expr {$r * $pitch_y}]
+    set stubs [dict create top {} bottom {}]
+    for {set c 0} {$c < 6} {incr c} {
+        set group [lindex $row $c]
+        set cx [expr {$c * $pitch_x}]
+        # stubs mirror with the side
+        if {[string index $group 1] eq "p"} { set side -1 } else { set side 1 }
+        dict lappend stubs top    $top_net($group)    [expr {$cx + 7.0 * $side}]
+        dict lappend stubs bottom $bottom_net($group) [expr {$cx - 7.0 * $side}]
+    }
+
+    foreach kind {top bottom} {
+        array unset unit_x
+        foreach {net x} [dict get $stubs $kind] { lappend unit_x($net) $x }
+        set spans {}
+        foreach net [lsort [array names unit_x]] {
+            set xs [lsort -real $unit_x($net)]
+            if {[string index $net end] eq "P"} {
+                lappend spans $net $spine_x($net) [lindex $xs end]
+            } else {
+                lappend spans $net [lindex $xs 0] $spine_x($net)
+            }
+        }
+        foreach {net k} [assign_tracks $spans] {
+            if {$kind eq "top"} {
+                set ty [track_y $r $k]
+            } else {
+                set ty [track_y [expr {$r - 1}] $k]
+            }
+            set xs [lsort -real $unit_x($net)]
+            if {[string index $net end] eq "P"} {
+                set x1 $spine_x($net)
+                set x2 [expr {[lindex $xs end] + 1.0}]
+            } else {
+                set x1 [expr {[lindex $xs 0] - 1.0}]
+                set x2 $spine_x($net)
+            }
+            if {$kind eq "top"} {
+                rect m7 [expr {$x1 - 1.0}] [expr {$ty - 1.0}] [expr {$x2 + 1.0}] [expr {$ty + 1.0}]
+                via via6 $spine_x($net) $ty 1.0
+                foreach x $unit_x($net) {
+                    rect m6 [expr {$x - 1.0}] [expr {$cy + 12.0}] [expr {$x + 1.0}] [expr {$ty + 1.0}]
+                    via via6 $x $ty 1.0
+                }
+            } else {
+                rect m4 [expr {$x1 - 0.5}] [expr {$ty - 0.5}] [expr {$x2 + 0.5}] [expr {$ty + 0.5}]
+                via via4 $spine_x($net) $ty 0.5
+                foreach x $unit_x($net) {
+                    rect m5 [expr {$x - 0.5}] [expr {$ty - 0.5}] [expr {$x + 0.5}] [expr {$cy - 13.0}]
+                    via via4 $x $ty 0.5
+                }
+            }
+            if {![info exists spine_low($net)] || $ty < $spine_low($net)} {
+                set spine_low($net) $ty
+            }
+            if {![info exists spine_high($net)] || $ty > $spine_high($net)} {
+                set spine_high($net) $ty
+            }
+        }
+    }
+}
+
+# Dummy ring, every plate joined and tied to VSS
+proc dummy_bridge {x1 y1 x2 y2 horizontal} {
+    global unit_half plate_half
+    if {$horizontal} {
+        rect m5 [expr {$x1 + $unit_half - 0.5}] [expr {$y1 - 1.0}] \
+            [expr {$x2 - $unit_half + 0.5}] [expr {$y1 + 1.0}]
+        rect m6 [expr {$x1 + $plate_half - 0.5}] [expr {$y1 - 1.0}] \
+            [expr {$x2 - $plate_half + 0.5}] [expr {$y1 + 1.0}]
+        via via5 [expr {($x1 + $x2) / 2.0}] $y1 0.5
+    } else {
+        rect m5 [expr {$x1 - 1.0}] [expr {$y1 + $unit_half - 0.5}] \
+            [expr {$x1 + 1.0}] [expr {$y2 - $unit_half + 0.5}]
+        rect m6 [expr {$x1 - 1.0}] [expr {$y1 + $plate_half - 0.5}] \
+            [expr {$x1 + 1.0}] [expr {$y2 - $plate_half + 0.5}]
+    }
+}
+
+foreach r {-1 4} {
+    for {set c -1} {$c < 6} {incr c} {
+        dummy_bridge [expr {$c * $pitch_x}] [expr {$r * $pitch_y}] \
+            [expr {($c + 1) * $pitch_x}] [expr {$r * $pitch_y}] 1
+    }
+}
+foreach c {-1 6} {
+    for {set r -1} {$r < 4} {incr r} {
+        dummy_bridge [expr {$c * $pitch_x}] [expr {$r * $pitch_y}] \
+            [expr {$c * $pitch_x}] [expr {($r + 1) * $pitch_y}] 0
+    }
+}
+
+# ----------------------------------------------------------------------
+# Switches
+# ----------------------------------------------------------------------
+
+# Transmission gates in one row above the array, P side on the left and
+# the N side mirrored, with the bottom-plate short of Cs in the middle.
+# Every device has its own guard ring (ptap to VSS, ntap to VDD).
+set device_pitch 4.5
+set row_base     206.5
+set nmos_w       3.5
+set pmos_w       7.0
+
+set gates {
+    T1P  INP  CSBP PHI1D PHI1DB
+    D1P  CDBP VCM  PHI1D PHI1DB
+    D3P  CDBP VREFP DP   DPB
+    D4P  CDBP VREFN DN   DNB
+    T2P  CSTP VCM  PHI1  PHI1B
+    T4P  CSTP SUMP PHI2  PHI2B
+    D5P  TOPP SUMP PHI2  PHI2B
+    D2P  TOPP VCM  PHI1  PHI1B
+}
+set mirror {INP INN CSBP CSBN CDBP CDBN CSTP CSTN TOPP TOPN SUMP SUMN DP DP DN DN
+            VCM VCM PHI1D PHI1D PHI1DB PHI1DB PHI1 PHI1 PHI1B PHI1B PHI2 PHI2 PHI2B PHI2B
+            DPB DPB DNB DNB}
+array set n_side $mirror
+# the N side's DAC switches take the opposite reference
+array set n_ref {VREFP VREFN VREFN VREFP}
+
+# device list: name type x left-pin right-pin gate
+set devices {}
+set x0 [expr {$centre_x - 16.5 * $device_pitch}]
+set i 0
+foreach {name left right gn gp} $gates {
+    lappend devices XM${name}N nmos [expr {$x0 + $i * $device_pitch}] $left $right $gn
+    incr i
+    lappend devices XM${name}P pmos [expr {$x0 + $i * $device_pitch}] $left $right $gp
+    incr i
+}
+lappend devices XMT3N nmos [expr {$x0 + 16 * $device_pitch}] CSBP CSBN PHI2D
+lappend devices XMT3P pmos [expr {$x0 + 17 * $device_pitch}] CSBP CSBN PHI2DB
+set i 33
+foreach {name left right gn gp} $gates {
+    set name [string range $name 0 end-1]N
+    foreach net {left right} {
+        if {[info exists n_ref([set $net])]} {
+            set $net $n_ref([set $net])
+        } else {
+            set $net $n_side([set $net])
+        }
+    }
+    lappend devices XM${name}N nmos [expr {$x0 + $i * $device_pitch}] $right $left $gn
+    incr i -1
+    lappend devices XM${name}P pmos [expr {$x0 + $i * $device_pitch}] $right $left $gp
+    incr i -1
+}
+
+# The generator's gate pads on Metal2 are under the minimum area until
+# wired, so the gate is drawn without them and lifted here through the
+# top pad alone. The bottom pad on Metal1 is widened to its minimum area.
+foreach type {nmos pmos} w [list $nmos_w $pmos_w] {
+    set params [dict merge [sg13g2::sg13_hv_${type}_defaults] \
+        [list w $w l 0.5 nf 1 guard 1 viagate 0]]
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_hv_$type seed_$type {*}$params
+    set device_cell($type) [instance list celldef seed_$type]
+    set device_w($type) $w
+    select cell seed_$type
+    delete
+}
+
+# Pins relative to the row base, the bottom of each device's boundary:
+# drain and source strips start 0.62 um above it, and the top gate pad
+# is centred 0.81 um above the channel width.
+set sd_tracks {VCM VREFP VREFN {INP INN} {CDBP CDBN} CSBP CSBN {CSTP CSTN}
+               {TOPP TOPN} {SUMP SUMN}}
+set gate_tracks {PHI1 PHI1B PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB DP DPB DN DNB}
+set sd_top   202.6
+set sd_pitch 1.4
+set gate_bottom 217.0
+set gate_pitch  0.9
+
+set k 0
+foreach nets $sd_tracks {
+    foreach net $nets { set track($net) [expr {$sd_top - $k * $sd_pitch}] }
+    incr k
+}
+set k 0
+foreach net $gate_tracks {
+    set track($net) [expr {$gate_bottom + $k * $gate_pitch}]
+    incr k
+}
+
+array set span {}
+proc widen {net x} {
+    global span
+    if {![info exists span($net)]} {
+        set span($net) [list $x $x]
+    } else {
+        lassign $span($net) lo hi
+        set span($net) [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    }
+}
+
+foreach {name type x left right gate} $devices {
+    set w $device_w($type)
+    set half_y [expr {$w / 2.0 + 0.59}]
+    place $device_cell($type) $name $x [expr {$row_base + $half_y}] 0.95 $half_y
+
+    foreach net [list $left $right] dx {-0.44 0.44} {
+        set px [expr {$x + $dx}]
+        rect m2 [expr {$px - 0.15}] [expr {$track($net) - 0.15}] \
+            [expr {$px + 0.15}] [expr {$row_base + 0.9}]
+        via via2 $px $track($net) 0.15
+        widen $net $px
+    }
+
+    rect m1 [expr {$x - 0.3}] [expr {$row_base + 0.29}] [expr {$x + 0.3}] [expr {$row_base + 0.45}]
+    set pad_y [expr {$row_base + $w + 0.81}]
+    rect m1 [expr {$x - 0.23}] [expr {$pad_y - 0.105}] [expr {$x + 0.23}] [expr {$pad_y + 0.105}]
+    via via1 $x $pad_y 0.1
+    rect m2 [expr {$x - 0.14}] [expr {$pad_y - 0.145}] \
+        [expr {$x + 0.14}] [expr {$track($gate) + 0.15}]
+    rect via2 [expr {$x - 0.14}] [expr {$track($gate) - 0.15}] \
+        [expr {$x + 0.14}] [expr {$track($gate) + 0.15}]
+    widen $gate $x
+
+    # ring ties
+    if {$type eq "nmos"} {
+        rect m1 [expr {$x - 0.3}] [expr {$row_base - 1.0}] [expr {$x + 0.3}] $row_base
+    } else {
+        set ring_top [expr {$row_base + $w + 1.18}]
+        rect m1 [expr {$x - 0.3}] $ring_top [expr {$x + 0.3}] [expr {$ring_top + 0.9}]
+    }
+}
+
+# Supply rails, and the dummy ring's tie to VSS
+set row_left  [expr {$x0 - 3.0}]
+set row_right [expr {$x0 + 33 * $device_pitch + 3.0}]
+set dummy_x   [expr {-$pitch_x}]
+rect m1 [expr {$dummy_x - 0.5}] [expr {$row_base - 1.5}] $row_right [expr {$row_base - 0.6}]
+rect m1 $row_left [expr {$row_base + 8.8}] $row_right [expr {$row_base + 9.7}]
+set vss_y [expr {$row_base - 1.05}]
+rect m5 [expr {$dummy_x - 0.5}] [expr {4 * $pitch_y + $unit_half - 0.5}] \
+    [expr {$dummy_x + 0.5}] [expr {$vss_y + 0.45}]
+foreach layer {via1 via2 via3 via4} { via $layer $dummy_x $vss_y 0.45 }
+
+# ----------------------------------------------------------------------
+# Tracks, spines and their joints
+# ----------------------------------------------------------------------
+
+foreach net [concat {*}$sd_tracks] {
+    lassign $span($net) lo hi
+    if {[info exists spine_x($net)]} {
+        set lo [expr {min($lo, $spine_x($net))}]
+        set hi [expr {max($hi, $spine_x($net))}]
+        set spine_high($net) $track($net)
+    }
+    rect m3 [expr {$lo - 0.5}] [expr {$track($net) - 0.2}] \
+        [expr {$hi + 0.5}] [expr {$track($net) + 0.2}]
+}
+foreach net $gate_tracks {
+    lassign $span($net) lo hi
+    rect m3 [expr {$lo - 0.5}] [expr {$track($net) - 0.15}] \
+        [expr {$hi + 0.5}] [expr {$track($net) + 0.15}]
+}
+
+foreach net [array names spine_x] {
+    set x  $spine_x($net)
+    set y1 [expr {$spine_low($net) - 1.0}]
+    set y2 [expr {$spine_high($net) + 1.0}]
+    if {[spine_layer $net] eq "m5"} {
+        rect m5 [expr {$x - 0.5}] $y1 [expr {$x + 0.5}] $y2
+    } else {
+        rect m6 [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] $y2
+    }
+    if {[info exists track($net)]} {
+        set y $track($net)
+        via via3 $x $y 0.5
+        via via4 $x $y 0.5
+        if {[spine_layer $net] eq "m6"} {
+            via via5 $x $y 0.5
+        }
+    }
+}
+
+# ----------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------
+
+pin VDD m1 $centre_x [expr {$row_base + 9.25}]
+pin VSS m1 $centre_x [expr {$row_base - 1.05}]
+foreach net {INP INN VREFP VREFN VCM SUMP SUMN TOPP TOPN} {
+    lassign $span($net) lo hi
+    pin $net m3 [expr {($lo + $hi) / 2.0}] $track($net)
+}
+foreach net {OUTP OUTN} {
+    pin $net m5 $spine_x($net) [expr {($spine_low($net) + $spine_high($net)) / 2.0}]
+}
+foreach net $gate_tracks {
+    lassign $span($net) lo hi
+    pin $net m3 $lo $track($net)
+}
+
+# ----------------------------------------------------------------------
+# Output
+# ----------------------------------------------------------------------
+
+select top cell
+file mkdir build/layout
+gds write build/layout/int1_sc.gds
+quit -noprompt
