@@ -1,13 +1,13 @@
-* ofs_sweep.sp         Offset array code sweep in the first integrator
+* ofs_sweep.sp         Offset array codes in one run of the first integrator
 * ======================================================================
-* D toggles every cycle, so the DAC adds no net charge over two cycles
-* and the drift of x1 over two cycles is the array's correction plus
-* the integrator's own offset. The correction referred to the input is
-* minus the drift per cycle over g1 = 0.25. Codes 0 to 15 run with
-* OFS_EN high, then one run with OFS_EN low and code 15.
+* D toggles every cycle, so over two cycles the DAC adds no net charge
+* and the drift of x1 is the array's correction plus the integrator's
+* own offset. Each segment holds one setting for two cycles. Segment 0
+* has OFS_EN low and code 15, then the codes follow in the order 0, 15,
+* 1, 14, ... 7, 8, which keeps x1 within about 0.2 V of zero. A code
+* changes 20 ns after CLK falls, while phase 2 holds the array's plates
+* on VCM, as the calibration logic does.
 
-.param code=0
-.param en=1
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/benches/supplies.inc
@@ -29,24 +29,54 @@ rdb    dbs  db  1k
 xdac   vdd 0 d db phi2d phi2db dp dpb dn dnb dac_ctrl
 
 * ----------------------------------------------------------------------
-* Enable and code through the level shifters, as in the modulator
+* Enable and code per segment, through the level shifters
 * ----------------------------------------------------------------------
 
-ven    ens  0   {vddl*en}
+ven    ens  0 pwl(0n 0 1191.875n 0 1192.875n {vddl})
 ren    ens  ofs_en 1k
-vc3    c3s  0   {vddl*floor(code/8)}
+vc3    c3s  0 pwl(0n {vddl} 1191.875n {vddl} 1192.875n 0
++ 1973.125n 0 1974.125n {vddl} 2754.375n {vddl} 2755.375n 0
++ 3535.625n 0 3536.625n {vddl} 4316.875n {vddl} 4317.875n 0
++ 5098.125n 0 5099.125n {vddl} 5879.375n {vddl} 5880.375n 0
++ 6660.625n 0 6661.625n {vddl} 7441.875n {vddl} 7442.875n 0
++ 8223.125n 0 8224.125n {vddl} 9004.375n {vddl} 9005.375n 0
++ 9785.625n 0 9786.625n {vddl} 10566.875n {vddl} 10567.875n 0
++ 11348.125n 0 11349.125n {vddl} 12129.375n {vddl} 12130.375n 0
++ 12910.625n 0 12911.625n {vddl})
 rc3    c3s  ofs_c3 1k
-vc2    c2s  0   {vddl*(floor(code/4)-2*floor(code/8))}
+vc2    c2s  0 pwl(0n {vddl} 1191.875n {vddl} 1192.875n 0
++ 1973.125n 0 1974.125n {vddl} 2754.375n {vddl} 2755.375n 0
++ 3535.625n 0 3536.625n {vddl} 4316.875n {vddl} 4317.875n 0
++ 5098.125n 0 5099.125n {vddl} 5879.375n {vddl} 5880.375n 0
++ 6660.625n 0 6661.625n {vddl} 8223.125n {vddl} 8224.125n 0
++ 9004.375n 0 9005.375n {vddl} 9785.625n {vddl} 9786.625n 0
++ 10566.875n 0 10567.875n {vddl} 11348.125n {vddl} 11349.125n 0
++ 12129.375n 0 12130.375n {vddl} 12910.625n {vddl} 12911.625n 0)
 rc2    c2s  ofs_c2 1k
-vc1    c1s  0   {vddl*(floor(code/2)-2*floor(code/4))}
+vc1    c1s  0 pwl(0n {vddl} 1191.875n {vddl} 1192.875n 0
++ 1973.125n 0 1974.125n {vddl} 2754.375n {vddl} 2755.375n 0
++ 3535.625n 0 3536.625n {vddl} 5098.125n {vddl} 5099.125n 0
++ 5879.375n 0 5880.375n {vddl} 6660.625n {vddl} 6661.625n 0
++ 8223.125n 0 8224.125n {vddl} 9004.375n {vddl} 9005.375n 0
++ 9785.625n 0 9786.625n {vddl} 11348.125n {vddl} 11349.125n 0
++ 12129.375n 0 12130.375n {vddl} 12910.625n {vddl} 12911.625n 0)
 rc1    c1s  ofs_c1 1k
-vc0    c0s  0   {vddl*(code-2*floor(code/2))}
+vc0    c0s  0 pwl(0n {vddl} 1191.875n {vddl} 1192.875n 0
++ 1973.125n 0 1974.125n {vddl} 3535.625n {vddl} 3536.625n 0
++ 5098.125n 0 5099.125n {vddl} 6660.625n {vddl} 6661.625n 0
++ 8223.125n 0 8224.125n {vddl} 9785.625n {vddl} 9786.625n 0
++ 11348.125n 0 11349.125n {vddl} 12910.625n {vddl} 12911.625n 0)
 rc0    c0s  ofs_c0 1k
+
 xlsen  vddl vdd 0 ofs_en en enb ls_up
 xlsc3  vddl vdd 0 ofs_c3 c3 c3b ls_up
 xlsc2  vddl vdd 0 ofs_c2 c2 c2b ls_up
 xlsc1  vddl vdd 0 ofs_c1 c1 c1b ls_up
 xlsc0  vddl vdd 0 ofs_c0 c0 c0b ls_up
+
+* ----------------------------------------------------------------------
+* First integrator, loaded by the second
+* ----------------------------------------------------------------------
 
 xint1  vdd 0 inp inn vrefp vrefn vcm x1p x1n vbn vbnc vbp vbpc
 +      en enb c3 c3b c2 c2b c1 c1b c0 c0b
@@ -60,48 +90,15 @@ xint2  vdd 0 x1p x1n vrefp vrefn vcm x2p x2n vbn vbnc vbp vbpc
 + v(xint1.sump)=1.5 v(xint1.sumn)=1.5 v(xint2.sump)=1.5 v(xint2.sumn)=1.5
 + v(xint1.xota.cmc)=0.88 v(xint2.xota.cmc)=0.92
 
-.tran 1n 1.5u 0 10n
+* 17 segments of two cycles after 1.75 cycles of lead-in
+.tran 1n {36.2*per} 0 10n
 
 .control
-save v(x1p) v(x1n)
-let corr = vector(17)
-let k = 0
-while k lt 17
-  if k lt 16
-    alterparam code = $&k
-    alterparam en = 1
-  else
-    alterparam code = 15
-    alterparam en = 0
-  end
-  reset
-  run
-  let x1 = v(x1p) - v(x1n)
-  meas tran xa find x1 at=683.59375n
-  meas tran xb find x1 at=1464.84375n
-  let corr[k] = -1000 * (xb - xa) / 2 / 0.25
-  destroy all
-  let k = k + 1
-end
+save v(clk) v(x1p) v(x1n) v(ofs_en) v(ofs_c3) v(ofs_c2) v(ofs_c1) v(ofs_c0)
+run
 rusage cputime
-
-* correction per code, steps between codes and the disabled array
-let code0 = corr[0]
-let code7 = corr[7]
-let code8 = corr[8]
-let code15 = corr[15]
-let steps = corr[1,15] - corr[0,14]
-let step_min = vecmin(steps)
-let step_max = vecmax(steps)
-let span = corr[15] - corr[0]
-let disabled = abs(corr[16])
-echo "corr_code0_mv = $&code0"
-echo "corr_code7_mv = $&code7"
-echo "corr_code8_mv = $&code8"
-echo "corr_code15_mv = $&code15"
-echo "step_min_mv = $&step_min"
-echo "step_max_mv = $&step_max"
-echo "span_mv = $&span"
-echo "disabled_mv = $&disabled"
+set wr_singlescale
+set wr_vecnames
+wrdata ofs.txt v(clk) v(x1p) v(x1n) v(ofs_en) v(ofs_c3) v(ofs_c2) v(ofs_c1) v(ofs_c0)
 .endc
 .end

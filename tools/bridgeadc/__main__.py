@@ -21,6 +21,7 @@ from bridgeadc.bitstream import (  # noqa: E402
     sample_bits,
     sinc2_mean,
 )
+from bridgeadc.offset import correction_per_code, step_figures  # noqa: E402
 from bridgeadc.settling import settle_time, step_settling  # noqa: E402
 from bridgeadc.stress import (  # noqa: E402
     flatten,
@@ -183,6 +184,25 @@ def settling(columns, arguments):
     print_figure("phases", len(phases))
 
 
+# Offset sweep: x1 and the level-shifter inputs of enable and code
+OFS_EN   = "v(ofs_en)"
+OFS_CODE = ["v(ofs_c3)", "v(ofs_c2)", "v(ofs_c1)", "v(ofs_c0)"]
+
+
+def offset(columns, arguments):
+    vddl = supply(columns, arguments.vddl)
+    diff = columns[X1P] - columns[X1N]
+    corrections, disabled = correction_per_code(
+        columns[TIME], columns[CLK], diff, columns[OFS_EN], [columns[name] for name in OFS_CODE], vddl)
+    step_min, step_max, span = step_figures(corrections)
+    for code in (0, 7, 8, 15):
+        print_figure(f"corr_code{code}_mv", corrections[code] * 1e3)
+    print_figure("step_min_mv", step_min * 1e3)
+    print_figure("step_max_mv", step_max * 1e3)
+    print_figure("span_mv", span * 1e3)
+    print_figure("disabled_mv", abs(disabled) * 1e3)
+
+
 # Start-up bench: bias lines and common modes, sampled at the end of phase 1
 STARTUP_LINES = {
     "vbn": "v(xdut.vbn)",
@@ -278,6 +298,11 @@ def main(argv=None):
     settling_parser = commands.add_parser("settling", parents=[common],
                                           help="worst phase-2 settling of the first integrator")
     settling_parser.set_defaults(run=settling, data="step.txt", required=(TIME, PHI2, X1P, X1N))
+
+    offset_parser = commands.add_parser("offset", parents=[common],
+                                        help="offset array correction per code and its steps")
+    offset_parser.set_defaults(run=offset, data="ofs.txt",
+                               required=(TIME, CLK, X1P, X1N, OFS_EN) + tuple(OFS_CODE))
 
     startup_parser = commands.add_parser("startup", parents=[common],
                                          help="time to settled bias lines and common modes")
