@@ -52,6 +52,7 @@ rdcp   sump  vcm    1e12
 rdcn   sumn  vcm    1e12
 
 .ic v(sump)=1.5 v(sumn)=1.5 v(outp)=1.5 v(outn)=1.5
+.option rshunt=1e15
 .tran 0.5n {5.3*per} 0 2n
 
 .control

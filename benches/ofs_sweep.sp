@@ -91,6 +91,7 @@ xint2  vdd 0 x1p x1n vrefp vrefn vcm x2p x2n vbn vbnc vbp vbpc
 + v(xint1.xota.cmc)=0.88 v(xint2.xota.cmc)=0.92
 
 * 17 segments of two cycles after 1.75 cycles of lead-in
+.option chgtol=1e-13
 .tran 1n {36.2*per} 0 10n
 
 .control

@@ -97,9 +97,12 @@ for {set r -1} {$r <= 5} {incr r} {
     }
 }
 
-# Spines beside the array, P nets on the left and N nets mirrored
+# Spines beside the array, P nets on the left and N nets mirrored. The
+# top-plate spine is the innermost and its neighbour is bit 3, because
+# every fF from a bit's bottom plate to its top plate adds to that bit,
+# and bit 0 has only 53 fF.
 set left_edge [expr {-$pitch_x - $unit_half - 1.0}]
-array set spine_offset {BP3 2.5 BP2 5.5 BP1 8.5 BP0 11.5 TOPP 14.5}
+array set spine_offset {TOPP 2.5 BP3 6.5 BP2 10.5 BP1 14.5 BP0 18.5}
 array set spine_x {}
 foreach net [array names spine_offset] {
     set x [expr {$left_edge - $spine_offset($net)}]
@@ -118,10 +121,16 @@ array set spine_low  {}
 array set spine_high {}
 
 # Channel tracks. Above row r run the TopMetal2 tracks of row r's top
-# plates and the Metal4 tracks of row r+1's bottom plates.
+# plates, from the bottom of the channel up, and the Metal4 tracks of row
+# r+1's bottom plates, from the top down, so that no bottom-plate track
+# runs under a top-plate track.
 proc track_y {r k} {
     global pitch_y unit_half
     return [expr {$r * $pitch_y + $unit_half + 2.0 + 4.0 * $k}]
+}
+proc bottom_track_y {r k} {
+    global pitch_y unit_half
+    return [expr {$r * $pitch_y - $unit_half - 2.0 - 2.0 * $k}]
 }
 
 for {set r 0} {$r < 5} {incr r} {
@@ -162,7 +171,7 @@ for {set r 0} {$r < 5} {incr r} {
             if {$kind eq "top"} {
                 set ty [track_y $r $k]
             } else {
-                set ty [track_y [expr {$r - 1}] $k]
+                set ty [bottom_track_y $r $k]
             }
             set xs [lsort -real $unit_x($net)]
             if {[is_p_side $net]} {
