@@ -24,10 +24,11 @@ vinn   inn   0      {1.5 - vin/2}
 * Phases with 2 ns edges, the delayed ones falling 5 ns later
 * ----------------------------------------------------------------------
 
-vp1    phi1   0  pulse(0 {vdd} 0 2n 2n 180n {per})
-vp1b   phi1b  0  pulse({vdd} 0 0 2n 2n 180n {per})
-vp1d   phi1d  0  pulse(0 {vdd} 0 2n 2n 185n {per})
-vp1db  phi1db 0  pulse({vdd} 0 0 2n 2n 185n {per})
+* Phase 1 is on at the operating point, so that no plate floats there.
+vp1    phi1   0  pulse({vdd} 0 182n 2n 2n {per-186n} {per})
+vp1b   phi1b  0  pulse(0 {vdd} 182n 2n 2n {per-186n} {per})
+vp1d   phi1d  0  pulse({vdd} 0 187n 2n 2n {per-191n} {per})
+vp1db  phi1db 0  pulse(0 {vdd} 187n 2n 2n {per-191n} {per})
 vp2    phi2   0  pulse(0 {vdd} {per/2} 2n 2n 180n {per})
 vp2b   phi2b  0  pulse({vdd} 0 {per/2} 2n 2n 180n {per})
 vp2d   phi2d  0  pulse(0 {vdd} {per/2} 2n 2n 185n {per})
@@ -52,7 +53,6 @@ rdcp   sump  vcm    1e12
 rdcn   sumn  vcm    1e12
 
 .ic v(sump)=1.5 v(sumn)=1.5 v(outp)=1.5 v(outn)=1.5
-.option rshunt=1e15
 .tran 0.5n {5.3*per} 0 2n
 
 .control

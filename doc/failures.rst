@@ -93,6 +93,46 @@ First integrator settling at ss_hot
    *Fix:* the first integrator's gates grew to 3.5u/7u; 153.1 ns at
    ss_hot.
 
+First integrator layout
+=======================
+
+Offset array bit 0 heavy in the layout
+   *Failure:* the extracted offset array coupled 3.06 fF from bit 0's
+   bottom plate (BP0) to TOPP, 5.8 % of bit 0's 53 fF, so every odd code
+   step came out larger than the even ones.
+   *Cause:* the top-plate spine ran beside bit 0's bottom-plate spine,
+   and bottom-plate tracks on Metal4 shared channel heights with the
+   top-plate tracks on TopMetal2.
+   *Fix:* the top-plate spine is the innermost, next to bit 3, and the
+   bottom-plate tracks fill each channel from the top while the top-plate
+   tracks fill it from the bottom. BP0 to TOPP fell to 0.81 fF, and the
+   ofs_charge bench on the extracted array gives steps of 53.59 to
+   54.27 mV at tt (52.96 to 52.97 mV on the schematic).
+
+Offset array charge read at a held top plate
+   *Failure:* the first ofs_charge bench gave steps of 41.7 to 57.4 mV
+   on the schematic at tt, where the ofs_sweep bench, with the array in
+   the first integrator, gives 52.95 to 52.98 mV on the schematic.
+   *Cause:* the bench held the top plates on VCM through 0 V sources in
+   both phases, so the charge injected by each bit's phase-1 switch as
+   it opened was counted once per bit, whatever the bit's size. The
+   integrator opens its top-plate switches first, which leaves that
+   charge out. The current through 10 Ohm switches was also integrated
+   with too few points, and the 2 pF reference charge moved by 2 %
+   between runs.
+   *Fix:* the top plates are switched on the early phases, and the
+   charge is read as the output step of ideal integrators.
+
+Floating plates in the charge-gain operating point
+   *Failure:* the int1_gain operating point converged only through
+   ngspice's transient fallback.
+   *Cause:* every phase source starts low, so at the operating point
+   all switches are open and the capacitor plates have no DC path.
+   *Fix:* the phase-1 sources start high, so the operating point is
+   taken with every plate on a driven node. A shunt resistance to
+   ground (rshunt) did not help, since the ideal amplifiers multiply its
+   pull on the summing nodes by 1e6.
+
 Comparator
 ==========
 
