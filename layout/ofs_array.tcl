@@ -408,6 +408,22 @@ rect m5 [expr {$dummy_x - 0.5}] [expr {5 * $pitch_y + $unit_half - 0.5}] \
     [expr {$dummy_x + 0.5}] [expr {$vss_y + 0.45}]
 foreach layer {via1 via2 via3 via4} { via $layer $dummy_x $vss_y 0.45 }
 
+# Substrate ring around the array and its spines, tied to the VSS rail
+set ring_left   [expr {$spine_x(BP0) - 3.0}]
+set ring_right  [expr {$spine_x(BN0) + 3.0}]
+set ring_bottom [expr {-$pitch_y - $unit_half - 3.0}]
+set ring_top    [expr {$array_top + 2.0}]
+foreach {x1 y1 x2 y2} [list \
+        $ring_left $ring_bottom $ring_right [expr {$ring_bottom + 0.9}] \
+        $ring_left [expr {$ring_top - 0.9}] $ring_right $ring_top \
+        $ring_left $ring_bottom [expr {$ring_left + 0.9}] $ring_top \
+        [expr {$ring_right - 0.9}] $ring_bottom $ring_right $ring_top] {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.25}] [expr {$y1 + 0.25}] [expr {$x2 - 0.25}] [expr {$y2 - 0.25}]
+    rect m1 [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+}
+rect m1 [expr {$dummy_x - 0.3}] [expr {$ring_top - 0.5}] [expr {$dummy_x + 0.3}] [expr {$vss_y + 0.45}]
+
 # ----------------------------------------------------------------------
 # Tracks, spines and their joints
 # ----------------------------------------------------------------------
