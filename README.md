@@ -124,7 +124,7 @@ CPU time within a few per cent.
 | startup | 51 | 4.0 to 7.2 min (5 ns maximum step) | 4.7 to 8.4 |
 | power | 24 | 2.5 min | 6.3 |
 | stress | 6 | 1.0 min | 10 |
-| ofs_sweep | 17 runs of 4 | 9.5 to 14.1 min | 8.7 to 12.9 |
+| ofs_sweep | 36, one run | 1.5 min at tt and ss_hot, 2.1 min at ff_cold (single `signoff sim` runs, extracted int1_sc and ofs_array) | 2.5 to 3.4 |
 | int1_step | 8 | 1.6 to 3.0 min (0.5 ns maximum step) | 12 to 22 |
 | block benches (ota1_dc, ota1_loop, ota2_loop, clockgen, comparator, ls_up) | | under 1 min each | |
 
