@@ -146,7 +146,10 @@ def drawn_cells(config):
 def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True)
-    return result.stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True)
+    name = result.stdout.strip() or "unknown"
+    return f"{name} with uncommitted changes" if dirty.stdout.strip() else name
 
 
 # ----------------------------------------------------------------------------
@@ -157,6 +160,10 @@ def mismatch(arguments):
     config_path = Path(arguments.config)
     config = tomllib.loads(config_path.read_text())
     rows = mismatch_rows(config)
+    if arguments.benches:
+        rows = [row for row in rows if row["figure"].split(".")[0] in arguments.benches]
+        if not rows:
+            raise MeasurementError("no mismatch row reads the listed benches")
     drawn = drawn_cells(config)
     benches = sorted({row["figure"].split(".")[0] for row in rows})
     name = config.get("name", config_path.stem)
@@ -221,7 +228,7 @@ def mismatch(arguments):
             met = "yes" if not bad and not missing else "no"
             failures += [(row["name"], seed, f"{value:.4g}") for seed, value in bad]
         failures += [(row["name"], seed, "no value (run failed)") for seed in missing]
-        limit = limit_text(row) + (" (sigma)" if row.get("statistic") == "sigma" else "")
+        limit = ("sigma " if row.get("statistic") == "sigma" else "") + limit_text(row)
         netlist = "extracted" if row.get("cell") in drawn else "schematic"
         lines += [
             f"   * - {row['name']}",
@@ -330,6 +337,7 @@ def main(argv=None):
     sweep = commands.add_parser("mismatch")
     sweep.add_argument("config")
     sweep.add_argument("--samples", type=int, default=40)
+    sweep.add_argument("--benches", nargs="+")
     sweep.add_argument("--out", default="doc/mismatch.rst")
     cross = commands.add_parser("crossings")
     cross.add_argument("config")
