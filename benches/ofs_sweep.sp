@@ -6,7 +6,9 @@
 * has OFS_EN low and code 15, then the codes follow in the order 0, 15,
 * 1, 14, ... 7, 8, which keeps x1 within about 0.2 V of zero. A code
 * changes 20 ns after CLK falls, while phase 2 holds the array's plates
-* on VCM, as the calibration logic does.
+* on VCM, as the calibration logic does. The post step reads x1 in the
+* middle of each phase 1, and the correction referred to the input is
+* minus the drift a cycle over g1 = 0.25.
 
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
