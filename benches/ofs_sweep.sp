@@ -97,6 +97,13 @@ xint2  vdd 0 x1p x1n vrefp vrefn vcm x2p x2n vbn vbnc vbp vbpc
 * of phase 1. At tt this gave the figures of reltol = 1e-4 within
 * 0.02 mV, at half the CPU time.
 .option chgtol=1e-13 reltol=1e-3
+
+* The operating point at ss_cold fails gmin and source stepping and falls
+* back to a transient one. 1 TOhm from every node to ground lets it
+* converge, and over the 14 us run it moves a 50 fF unit's charge by
+* about 0.03 %, far below the 1 mV of the rows.
+.option rshunt=1e12
+
 .tran 1n {36.2*per} 0 20n
 
 .control
