@@ -105,6 +105,18 @@ Settling margin too thin for the drawn integrator
    and ota1_dc 82.6 dB worst gain and 58.0 nV/rtHz at ss_hot
    (``signoff sim`` runs of int1_step and ota1_dc).
 
+Settling bench operating point at ss_cold
+   *Failure:* int1_step at ss_cold gave no figure. Its operating point
+   failed gmin and source stepping and fell back to a transient one,
+   which the settling post-processing refuses. This happened with the
+   schematic OTA A and the extracted one alike.
+   *Cause:* not found inside the solver. A resistive path from every
+   node to ground is enough for the operating point to converge.
+   *Fix:* the bench sets rshunt to 1 TOhm. At ss_cold int1_step gave
+   131.99 ns with the schematic OTA A and 133.90 ns with the extracted
+   one, and 133.49 ns extracted at ss_hot (``signoff sim`` runs of
+   int1_step).
+
 First integrator layout
 =======================
 
@@ -283,6 +295,40 @@ Output common modes off target
 Bias lines disturbed by switching
    *Failure:* the bias lines moved with each clock phase.
    *Fix:* decoupling capacitors on the bias lines inside the bias cell.
+
+OTA A layout
+============
+
+Guard ring too narrow for the thick-oxide marker
+   *Failure:* with the kit's minimum-width guard rings, DRC flagged
+   TGO.f (ThickGateOx at least 0.86 um wide) at eight places on the
+   rings around the hv device rows.
+   *Cause:* the minimum-width ring leaves a ThickGateOx strip narrower
+   than the rule allows.
+   *Fix:* the ring diffusion is drawn 0.4 um wide.
+
+Planted cascode fault lost its hold
+   *Failure:* the planted fault that ties the NMOS output cascode gates
+   to VBN no longer applied once OTA A moved to the 120 uA tail, and
+   with OTA A simulated from its layout a change to the schematic alone
+   would not have reached any bench.
+   *Cause:* the patch carried the old device sizes as context, and a
+   drawn cell is simulated from the extraction of its layout.
+   *Fix:* the patch was cut again against the present schematic and
+   draws the same slip in the layout script, and the fault rebuilds the
+   layout before its run.
+
+Planted fault simulated on the old drawing
+   *Failure:* with the cascode fault planted, ota1_gain still gave the
+   clean figures (82.58 dB worst at ss_hot), and the extracted cascode
+   gates were still on VBNC.
+   *Cause:* the faulted script stopped on a Tcl error, because VBNC then
+   reached no device and its column had no extent, but Magic exited 0
+   and the layout rule found the old GDS in place.
+   *Fix:* the layout rule removes the GDS before Magic runs, and a port
+   that reaches no device gets a stub column for its label. With the
+   fault, ota1_gain falls to 46.47 dB at ss_hot on the extracted layout
+   (``signoff run`` of the ota1_gain row on a patched copy).
 
 Calibration logic
 =================
