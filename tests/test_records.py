@@ -109,6 +109,15 @@ def test_failed_sample_has_no_figures(tmp_path):
     assert found == [(1, 11, {"gap_ns": 4.1}), (2, 12, {})]
 
 
+def test_post_step_figures_are_read(tmp_path):
+    folder = tmp_path / "int1_step" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(".option seed=3\n")
+    (folder / "run.log").write_text("No. of Data Rows : 19022\n")
+    (folder / "post.log").write_text("settle_ns = 79.05\n")
+    assert sample_figures(tmp_path, "int1_step", "tt", 1) == [(1, 3, {"settle_ns": 79.05})]
+
+
 def test_missing_sample_folder_fails(tmp_path):
     with pytest.raises(MeasurementError):
         sample_figures(tmp_path, "clockgen", "tt", 1)

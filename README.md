@@ -93,13 +93,22 @@ Two commands do all the set-up on a fresh machine of the project's kind:
 | `make convert` | the whole modulator at typical on a 0.3 V bridge input (`VIN=...` to change), printing the sinc2 mean and its error |
 | `make check` | the Python and logic tests, then `signoff run` on every configuration in signoff/ and `signoff lock` |
 
-Other targets: `make ofs-sweep` runs the offset array code sweep at
-typical, `make logic-test` runs the calibration logic's Icarus bench and
-`make cosim` builds the Verilator library for d_cosim.
+Other targets are listed below.
+
+| target | what it does |
+|---|---|
+| `make layout` | draws ota1, int1_sc and ofs_array with Magic into build/layout/ |
+| `make layout-png` | writes the pictures in doc/layout/ from the drawn cells |
+| `make mismatch` | 40 mismatch samples of each block bench at tt, recorded in doc/mismatch.rst |
+| `make crossings` | each block's shortest bench at the crossings of the operating ranges, recorded in doc/crossings.rst |
+| `make ofs-sweep` | the offset array code sweep at typical |
+| `make logic-test` | the calibration logic's Icarus bench |
+| `make cosim` | the Verilator library of the calibration logic for d_cosim |
 
 The project needs these tools on the PATH: `signoff` (the sign-off
 command), ngspice 45 with the kit's OSDI models, Verilator, Icarus
-Verilog, GNU make and Python 3 with numpy and pytest. `.ci/run` installs
+Verilog, Magic, Netgen and KLayout with the IHP SG13G2 kit under
+$PDK_ROOT, GNU make and Python 3 with numpy and pytest. `.ci/run` installs
 the Python packages and calls `make check`.
 
 ## 4 Sign-off
@@ -153,5 +162,7 @@ The table below lists the project's folders.
 | rtl/ | calibration logic, its d_cosim wrapper and its Icarus bench |
 | tools/bridgeadc/ | measurements of the benches (sinc2 mean, settling, start-up, terminal voltages) |
 | tests/ | pytest tests, their cases and the planted faults |
-| signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table and design failures |
+| layout/ | Magic Tcl scripts of the drawn cells |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners, outside CI |
+| doc/ | design review, design failures, mismatch and crossing records, layout pictures |
