@@ -2,16 +2,24 @@
 * ======================================================================
 * The bridge carries an offset and no signal. cal_ctrl runs through
 * d_cosim and drives OFS_EN and OFS_CODE back through 1 kOhm. The
-* modulator leaves reset in the first cycle and the logic after 8 lead-in
-* cycles, so cycles 9 to 40 are the untrimmed window, 41 to 184 the
-* search and 185 to 248 the read-out.
+* modulator leaves reset in the first cycle and the logic a quarter
+* cycle after the 32nd falling edge, so cycles 33 to 64 are the
+* untrimmed window, 65 to 208 the search and 209 to 272 the read-out.
+*
+* The lead-in ends at 12.5 us, the start-up row's limit and 2.7 us beyond
+* the slowest start-up figure (9.8 us at ss_cold), so the untrimmed
+* window sees a settled loop. The read-out stays at 64 cycles: an ideal
+* loop of the same coefficients, run at 201 residuals from -0.1 to +0.1 V
+* and 26 start states, gives a sinc2 estimate error of at most 4.1 mV at
+* 64 cycles, 5.9 mV at 56 and 7.0 mV at 48.
 
 .param offset=0.35
-.param ncycles=248
+.param ncycles=272
 .include $ROOT/spice/modulator.spice
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/solver.inc
 
 * ----------------------------------------------------------------------
 * Bridge with offset, 1 kOhm a side, common mode vdd/2
@@ -24,7 +32,7 @@ rbrn   brn   inn 1k
 
 vrst   rsts  0  pwl(0 0 {per/4} 0 {per/4+1n} {vddl})
 rrst   rsts  rst_n 1k
-vlrst  lrsts 0  pwl(0 0 {8*per} 0 {8*per+1n} {vddl})
+vlrst  lrsts 0  pwl(0 0 {32.25*per} 0 {32.25*per+1n} {vddl})
 rlrst  lrsts cal_rst_n 1k
 
 * ----------------------------------------------------------------------
@@ -58,13 +66,21 @@ cdout  dout  0  0.5p
 + v(xdut.xint1.sump)=1.5 v(xdut.xint1.sumn)=1.5 v(xdut.xint2.sump)=1.5 v(xdut.xint2.sumn)=1.5
 + v(xdut.xint1.xota.cmc)=0.88 v(xdut.xint2.xota.cmc)=0.92
 
-* The charge floor of 0.1 pC halves the steps a cycle, with reltol 1e-4
-* from the sign-off configuration.
-.option chgtol=1e-13
-
-.tran 1n {ncycles*per + per/2} 0 20n
+.tran 1n {ncycles*per + per/2} 0 {step_max}
 
 .control
+
+* cosim library check
+* ngspice reports a library that is missing or does not load and still
+* runs the whole transient, so the run stops here first. The path goes
+* through setcs because ngspice lowercases the rest of a control line.
+setcs cosim = "$ROOT/build/cosim/cal_ctrl_cosim.so"
+set cosim_loads = `python3 -c "import _ctypes, sys; _ctypes.dlopen(sys.argv[1]); print(1)" $cosim || echo 0`
+if $cosim_loads = 0
+  echo "calibration: $cosim is missing or does not load; build it with make cosim"
+  quit 1
+end
+
 save v(clk) v(dout) v(ofs_en) v(code3) v(code2) v(code1) v(code0) v(done)
 run
 rusage cputime

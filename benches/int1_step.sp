@@ -54,6 +54,8 @@ xint2  vdd 0 x1p x1n vrefp vrefn vcm x2p x2n vbn vbnc vbp vbpc
 .ic v(x1p)=1.5 v(x1n)=1.5 v(x2p)=1.5 v(x2n)=1.5
 + v(xint1.sump)=1.5 v(xint1.sumn)=1.5 v(xint2.sump)=1.5 v(xint2.sumn)=1.5
 + v(xint1.xota.cmc)=0.88 v(xint2.xota.cmc)=0.92
+
+* The 0.05 % settling band is 0.5 mV of a 1 V step, below what reltol 1e-4 resolves.
 .option reltol=1e-5
 
 .tran 0.1n {ncycles*per} 0 0.5n

@@ -1,13 +1,15 @@
 * power.sp             Supply power of the converting modulator
 * ======================================================================
 * The modulator converts a zero input with the array enabled at code 8.
-* Power is the mean over cycles 9 to 24 of the current from VDD (the
-* bias current is drawn from VDD too) and from VDDL.
+* Power is the mean over cycles 33 to 48 of the current from VDD (the
+* bias current is drawn from VDD too) and from VDDL. The 32-cycle
+* lead-in ends at 12.5 us, the start-up row's limit.
 
 .include $ROOT/spice/modulator.spice
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/solver.inc
 
 vbrp   brp   0  {vdd/2}
 rbrp   brp   inp 1k
@@ -33,18 +35,14 @@ cdout  dout  0  0.5p
 + v(xdut.xint1.sump)=1.5 v(xdut.xint1.sumn)=1.5 v(xdut.xint2.sump)=1.5 v(xdut.xint2.sumn)=1.5
 + v(xdut.xint1.xota.cmc)=0.88 v(xdut.xint2.xota.cmc)=0.92
 
-* The charge floor of 0.1 pC halves the steps a cycle, with reltol 1e-4
-* from the sign-off configuration.
-.option chgtol=1e-13
-
-.tran 1n 9.4u 0 20n
+.tran 1n 18.8u 0 {step_max}
 
 .control
 save i(vsup) i(vsupl) v(clk) v(dout) v(vdd) v(vddl)
 run
 rusage cputime
-meas tran ivdd  avg i(vsup)  from=3.125u to=9.375u
-meas tran ivddl avg i(vsupl) from=3.125u to=9.375u
+meas tran ivdd  avg i(vsup)  from=12.5u to=18.75u
+meas tran ivddl avg i(vsupl) from=12.5u to=18.75u
 let vdd_v = v(vdd)[0]
 let vddl_v = v(vddl)[0]
 let total = -1000 * (vdd_v * ivdd + vddl_v * ivddl)

@@ -47,14 +47,14 @@ xdut   vdd 0 vddl inp inn vrefp vcm vrefn ibias clk rst_n ofs_en c3 c2 c1 c0 dou
 +      modulator
 cdout  dout  0  0.5p
 
-* The charge floor of 0.1 pC halves the steps a cycle, with reltol 1e-4
-* from the sign-off configuration.
-.option chgtol=1e-13
+.include $ROOT/benches/solver.inc
 
-* A 5 ns maximum step: with 20 ns, ngspice stopped with a time step too
-* small during the ramp at ss_cold.
+* The run ends at 16 us, nine cycles past the row's 12.5 us limit, so a
+* figure up to the limit is followed by eight settled samples, more than
+* the two the post step needs to call a line settled. The slowest figure
+* on a 20 us run was 9.8 us at ss_cold.
 
-.tran 1n 20u 0 5n
+.tran 1n 16u 0 {step_max}
 
 .control
 save v(clk) v(xdut.vbn) v(xdut.vbp) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.sump) v(xdut.xint1.sumn)

@@ -11,6 +11,7 @@
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/solver.inc
 
 vbrp   brp   0  {vdd/2 + vin/2}
 rbrp   brp   inp 1k
@@ -34,11 +35,7 @@ cdout  dout  0  0.5p
 + v(xdut.xint1.sump)=1.5 v(xdut.xint1.sumn)=1.5 v(xdut.xint2.sump)=1.5 v(xdut.xint2.sumn)=1.5
 + v(xdut.xint1.xota.cmc)=0.88 v(xdut.xint2.xota.cmc)=0.92
 
-* The charge floor of 0.1 pC halves the steps a cycle, with reltol 1e-4
-* from the sign-off configuration.
-.option chgtol=1e-13
-
-.tran 1n {ncycles*per} 0 20n
+.tran 1n {ncycles*per} 0 {step_max}
 
 .control
 save all

@@ -27,23 +27,3 @@ rbias  vdd   ibias  10Meg
 
 vclk   clks  0      pulse(0 {vddl} {per/2} 1n 1n {per/2-1n} {per})
 rclk   clks  clk    100
-
-* ----------------------------------------------------------------------
-* Solver pacing
-* ----------------------------------------------------------------------
-
-* These sources drive nothing. Their corners are breakpoints that hold the
-* time step to 1.5 ns from 2 ns to 30 ns after each clock edge, where the
-* phases, the strobe and the DAC switch. A long step taken into those
-* edges can fail to converge at any smaller step ("Timestep too small").
-
-vpace1 pace1 0      pulse(0 1 {per/2+2n}  1.5n 1.5n 1.5n {per/2})
-rpace1 pace1 0      1k
-vpace2 pace2 0      pulse(0 1 {per/2+8n}  1.5n 1.5n 1.5n {per/2})
-rpace2 pace2 0      1k
-vpace3 pace3 0      pulse(0 1 {per/2+14n} 1.5n 1.5n 1.5n {per/2})
-rpace3 pace3 0      1k
-vpace4 pace4 0      pulse(0 1 {per/2+20n} 1.5n 1.5n 1.5n {per/2})
-rpace4 pace4 0      1k
-vpace5 pace5 0      pulse(0 1 {per/2+26n} 1.5n 1.5n 1.5n {per/2})
-rpace5 pace5 0      1k

@@ -2,16 +2,22 @@
 * ======================================================================
 * The bridge drives a DC input vin with the offset array disabled. DOUT
 * is sampled at every falling clock edge; the post step takes the sinc2
-* mean of cycles 41 to 168.
+* mean of cycles 33 to 160.
+*
+* The 32-cycle lead-in ends at 12.5 us, the start-up row's limit, which
+* is 2.7 us beyond the slowest start-up figure (9.8 us at ss_cold). The
+* 128-cycle count is the row's own. An ideal loop of the same
+* coefficients gives a sinc2 estimate error under 2 mV at 128 cycles.
 
 .param vin=0
-.param ncycles=168
+.param ncycles=160
 
 .include $ROOT/spice/modulator.spice
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
 
 .include $ROOT/benches/supplies.inc
+.include $ROOT/benches/solver.inc
 
 * ----------------------------------------------------------------------
 * Bridge, 1 kOhm a side, common mode vdd/2
@@ -44,11 +50,7 @@ cdout  dout  0  0.5p
 + v(xdut.xint1.sump)=1.5 v(xdut.xint1.sumn)=1.5 v(xdut.xint2.sump)=1.5 v(xdut.xint2.sumn)=1.5
 + v(xdut.xint1.xota.cmc)=0.88 v(xdut.xint2.xota.cmc)=0.92
 
-* The charge floor of 0.1 pC halves the steps a cycle, with reltol 1e-4
-* from the sign-off configuration.
-.option chgtol=1e-13
-
-.tran 1n {ncycles*per + per/2} 0 20n
+.tran 1n {ncycles*per + per/2} 0 {step_max}
 
 .control
 save v(clk) v(dout)

@@ -210,7 +210,7 @@ def test_fallback_found_in_log():
 # ----------------------------------------------------------------------------
 
 def transfer_run(tmp_path, counted, lead_in=None, trailing=20):
-    lead_in = np.ones(40, dtype=int) if lead_in is None else lead_in
+    lead_in = np.ones(32, dtype=int) if lead_in is None else lead_in
     bits = np.concatenate([lead_in, counted, np.zeros(trailing, dtype=int)])
     time, clk, dout = waveform(bits)
     write_columns(tmp_path / "bits.txt", {"time": time, "v(clk)": clk, "v(dout)": dout})
@@ -230,6 +230,15 @@ def test_transfer_counts_the_right_window(tmp_path):
     result, figures = run_cli(tmp_path, "transfer", "--vin", "-0.25", module=True)
     assert result.returncode == 0, result.stderr
     assert figures["mean_error"] == pytest.approx(0.5, abs=0.01)
+
+
+def test_transfer_window_edges(tmp_path):
+    bits = np.concatenate([np.ones(32, dtype=int), np.zeros(128, dtype=int), np.ones(1, dtype=int)])
+    time, clk, dout = waveform(bits)
+    write_columns(tmp_path / "bits.txt", {"time": time, "v(clk)": clk, "v(dout)": dout})
+    result, figures = run_cli(tmp_path, "transfer", "--vin", "0")
+    assert result.returncode == 0, result.stderr
+    assert figures["mean"] == -1.0
 
 
 def test_transfer_takes_vin_from_signoff(tmp_path):
@@ -293,7 +302,7 @@ def test_missing_bits_file_fails(tmp_path):
 
 def calibration_run(tmp_path, untrimmed, readout, code=None, release_cycles=3):
     before = np.zeros(release_cycles, dtype=int)
-    lead_in = np.ones(8, dtype=int)
+    lead_in = np.ones(32, dtype=int)
     search = np.zeros(144, dtype=int)
     bits = np.concatenate([before, lead_in, untrimmed, search, readout, np.ones(4, dtype=int)])
     time, clk, dout = waveform(bits)
@@ -326,6 +335,17 @@ def test_calibration_windows_in_both_orders(tmp_path, order):
     else:
         assert figures["untrimmed_mv"] == pytest.approx(-50, abs=20)
         assert figures["residual_mv"] == pytest.approx(250, abs=15)
+
+
+def test_calibration_window_edges(tmp_path):
+    bits = np.concatenate([np.zeros(32, dtype=int), np.ones(32, dtype=int),
+                           np.zeros(144, dtype=int), np.ones(64, dtype=int), np.zeros(1, dtype=int)])
+    time, clk, dout = waveform(bits)
+    write_columns(tmp_path / "bits.txt", {"time": time, "v(clk)": clk, "v(dout)": dout})
+    result, figures = run_cli(tmp_path, "calibration")
+    assert result.returncode == 0, result.stderr
+    assert figures["untrimmed_mv"] == 1000.0
+    assert figures["residual_mv"] == 1000.0
 
 
 def test_calibration_code_bits_in_order(tmp_path):

@@ -39,10 +39,10 @@ VDDL  = "v(vddl)"
 CODE  = ["v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 
 # Cycle windows, in falling edges of CLK
-TRANSFER_LEAD_IN = 40
+TRANSFER_LEAD_IN = 32
 TRANSFER_COUNT   = 128
 
-CAL_LEAD_IN      = 8
+CAL_LEAD_IN      = 32
 CAL_UNTRIMMED    = 32
 CAL_SEARCH       = 144
 CAL_READOUT      = 64

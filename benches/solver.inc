@@ -1,0 +1,29 @@
+* solver.inc           Solver settings of the whole-modulator decks
+* ======================================================================
+
+* Options
+* rshunt gives every node 1 pS to ground. Without it the operating point
+* fails at ss_cold, where nodes between two off switches have almost no
+* DC path.
+.option method=gear reltol=1e-4 chgtol=1e-13 rshunt=1e12
+.param step_max=20n
+
+* ----------------------------------------------------------------------
+* Pacing breakpoints
+* ----------------------------------------------------------------------
+
+* These sources drive nothing. Their corners are breakpoints that hold the
+* time step to 1.5 ns from 2 ns to 30 ns after each clock edge, where the
+* phases, the strobe and the DAC switch. A long step taken into those
+* edges can fail to converge at any smaller step ("Timestep too small").
+
+vpace1 pace1 0      pulse(0 1 {per/2+2n}  1.5n 1.5n 1.5n {per/2})
+rpace1 pace1 0      1k
+vpace2 pace2 0      pulse(0 1 {per/2+8n}  1.5n 1.5n 1.5n {per/2})
+rpace2 pace2 0      1k
+vpace3 pace3 0      pulse(0 1 {per/2+14n} 1.5n 1.5n 1.5n {per/2})
+rpace3 pace3 0      1k
+vpace4 pace4 0      pulse(0 1 {per/2+20n} 1.5n 1.5n 1.5n {per/2})
+rpace4 pace4 0      1k
+vpace5 pace5 0      pulse(0 1 {per/2+26n} 1.5n 1.5n 1.5n {per/2})
+rpace5 pace5 0      1k
