@@ -2,9 +2,11 @@
 * ======================================================================
 * The bridge carries an offset and no signal. cal_ctrl runs through
 * d_cosim and drives OFS_EN and OFS_CODE back through 1 kOhm. The
-* modulator leaves reset in the first cycle and the logic a quarter
-* cycle after the 32nd falling edge, so cycles 33 to 64 are the
-* untrimmed window, 65 to 208 the search and 209 to 272 the read-out.
+* modulator leaves reset in the first cycle and the logic after 32
+* lead-in cycles, so cycles 33 to 64 are the untrimmed window, 65 to 208
+* the search and 209 to 272 the read-out. The logic's reset rises a
+* quarter cycle after falling edge 32, clear of any clock edge, so that
+* edge 33 is the first the logic counts.
 *
 * The lead-in ends at 12.5 us, the start-up row's limit and 2.7 us beyond
 * the slowest start-up figure (9.8 us at ss_cold), so the untrimmed

@@ -49,12 +49,12 @@ cdout  dout  0  0.5p
 
 .include $ROOT/benches/solver.inc
 
-* The run ends at 16 us, nine cycles past the row's 12.5 us limit, so a
-* figure up to the limit is followed by eight settled samples, more than
-* the two the post step needs to call a line settled. The slowest figure
-* on a 20 us run was 9.8 us at ss_cold.
+* The run ends at 13 us, after falling edge 33. A line counts as settled
+* once it stays within its band through the last two samples, so a
+* figure up to the row's 12.5 us limit (edge 32) can still be measured.
+* The slowest figure on longer runs was 10.2 us at ss_hot.
 
-.tran 1n 16u 0 {step_max}
+.tran 1n 13u 0 {step_max}
 
 .control
 save v(clk) v(xdut.vbn) v(xdut.vbp) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.sump) v(xdut.xint1.sumn)

@@ -93,6 +93,141 @@ First integrator settling at ss_hot
    *Fix:* the first integrator's gates grew to 3.5u/7u; 153.1 ns at
    ss_hot.
 
+Run time of the whole-modulator benches
+========================================
+
+The whole-modulator decks take their solver options, maximum step and
+pacing breakpoints from one include (benches/solver.inc). Figures below
+are from schematic runs of signoff sim, timed with /usr/bin/time (user
+plus system) on a shared 8-core machine with other simulations running,
+so they compare only roughly with each other. CPU seconds a cycle
+include the operating point.
+
+Looser solver settings stop at ff_cold
+   *Failure:* every option set tried that was faster than reltol = 1e-4
+   with a 20 ns maximum step stopped with "Timestep too small" in at
+   least one full-length transfer run. The table lists each attempt,
+   with the pacing breakpoints and chgtol = 1e-13 in all of them and
+   rshunt = 1e12 in all but the first.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Options (gear)
+        - Corner
+        - vin (V)
+        - Cycles run
+        - CPU-s
+        - CPU-s a cycle
+        - Result
+      * - reltol 1e-3, 20 ns
+        - ff_cold
+        - 0.3
+        - 138 of 168
+        - 594
+        - 4.3
+        - stopped at 54.11 us
+      * - reltol 1e-3, trtol 50, 5 ns
+        - tt
+        - 0.5
+        - 14 of 168
+        - 30
+        - 2.1
+        - stopped at 5.474 us
+      * - reltol 3e-4, trtol 50, 5 ns
+        - tt
+        - 0.5
+        - 168
+        - 404
+        - 2.4
+        - finished, sinc2 mean 0.5000
+      * - reltol 3e-4, trtol 50, 5 ns
+        - ff_cold
+        - 0.3
+        - 55 of 168
+        - 153
+        - 2.8
+        - stopped at 21.69 us
+      * - reltol 1e-4, trtol 50, 5 ns
+        - tt
+        - 0.5
+        - 168
+        - 461
+        - 2.7
+        - finished, sinc2 mean 0.5000
+      * - reltol 1e-4, trtol 50, 5 ns
+        - ff_cold
+        - 0.3
+        - 127 of 168
+        - 403
+        - 3.2
+        - stopped at 49.81 us
+      * - reltol 1e-4, 20 ns (taken)
+        - ff_cold
+        - 0.3
+        - 160
+        - 777
+        - 4.9
+        - finished, sinc2 mean 0.2995
+      * - reltol 1e-4, 20 ns (taken)
+        - ss_cold
+        - 0.37
+        - 160
+        - 764
+        - 4.8
+        - finished, sinc2 mean 0.3697
+
+   Every stop came 5 to 10 ns after a clock edge, inside the paced
+   window, and names vrefp, which says nothing of the cause (the same
+   holds for the stops in the entry on the start of phase 1).
+   *Cause:* not found. The stop moves with any change of options or
+   circuit, so a short run that passes proves nothing, and a set is
+   taken only on full-length runs.
+   *Fix:* the whole-modulator decks keep reltol = 1e-4, the default
+   trtol, a 20 ns maximum step and the pacing breakpoints. The cost a
+   cycle stays above the plan's budget (signoff/pending).
+
+Operating point at ss_cold after the kick loads
+   *Failure:* with the kick-load capacitors in the comparator and
+   dac_ctrl, the operating point of the stress and transfer decks failed
+   at ss_cold. Gmin stepping, source stepping and the transient
+   operating point all ended in "Timestep too small" with every node
+   NaN. tt, ss_hot and ff_cold were not affected.
+   *Cause:* at -40 C on slow models, nodes between two off switches (the
+   capacitor bottom plates in int1_sc, the SR and DAC stack nodes) have
+   almost no DC path, and the solver loses them. gminsteps = 100 and
+   srcsteps = 100 with itl6 = 200 did not help.
+   *Fix:* rshunt = 1e12 in benches/solver.inc puts 1 pS from every node
+   to ground. The stress deck at ss_cold then converges in dynamic gmin
+   stepping, and so does the transfer deck. The shunts pass 1.5 pA at
+   the summing nodes, equal on both sides, against the microamperes the
+   sampling capacitors carry.
+
+Calibration bench takes 2.4 times the steps of the transfer bench
+   *Failure:* the calibration bench took 769 accepted and 239 rejected
+   time points a cycle against 322 and 24 for the same deck without the
+   logic (tt, 12 cycles, reltol 3e-4, trtol 50, 5 ns, logic released in
+   the third cycle).
+   *Cause:* the presence of any XSPICE event-driven instance. The extra
+   points are all in the paced windows after the clock edges, where the
+   median step fell from 0.28 ns to 0.05 ns. The count stayed within one
+   point with the dac_bridge outputs removed, with the d_cosim instance
+   removed, with a 20 ns d_cosim delay, with adc_bridge thresholds at
+   40 % and 60 % of VDDL, and with a single adc_bridge on the static
+   VDDL line and nothing else digital. Without the pacing sources the
+   same single bridge still took 663 points a cycle.
+   *Fix:* none found in the bench. Slower bridge edges, fewer bridged
+   signals or a later drive of the code cannot help, because a bridge
+   that never toggles costs the same.
+
+Calibration run without the cosim library
+   *Failure:* with build/cosim/cal_ctrl_cosim.so missing, ngspice printed
+   the load error at set-up and ran the whole transient without the
+   logic, over 60 CPU-minutes.
+   *Fix:* the deck's control block opens the library with Python before
+   the run and quits with exit code 1 and the message "build it with make
+   cosim" when it cannot. signoff then fails the bench in 3 CPU-seconds.
+
 Comparator
 ==========
 
