@@ -8,8 +8,8 @@
 * quarter cycle after falling edge 32, clear of any clock edge, so that
 * edge 33 is the first the logic counts.
 *
-* The lead-in ends at 12.5 us, the start-up row's limit and 2.7 us beyond
-* the slowest start-up figure (9.8 us at ss_cold), so the untrimmed
+* The lead-in ends at 12.5 us, the start-up row's limit and 2.3 us beyond
+* the slowest start-up figure (10.2 us at ss_hot), so the untrimmed
 * window sees a settled loop. The read-out stays at 64 cycles: an ideal
 * loop of the same coefficients, run at 201 residuals from -0.1 to +0.1 V
 * and 26 start states, gives a sinc2 estimate error of at most 4.1 mV at

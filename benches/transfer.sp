@@ -5,7 +5,7 @@
 * mean of cycles 33 to 160.
 *
 * The 32-cycle lead-in ends at 12.5 us, the start-up row's limit, which
-* is 2.7 us beyond the slowest start-up figure (9.8 us at ss_cold). The
+* is 2.3 us beyond the slowest start-up figure (10.2 us at ss_hot). The
 * 128-cycle count is the row's own. An ideal loop of the same
 * coefficients gives a sinc2 estimate error under 2 mV at 128 cycles.
 

@@ -210,8 +210,8 @@ Calibration bench takes 2.4 times the steps of the transfer bench
    the third cycle).
    *Cause:* the presence of any XSPICE event-driven instance. The extra
    points are all in the paced windows after the clock edges, where the
-   median step fell from 0.28 ns to 0.05 ns. The count stayed within one
-   point with the dac_bridge outputs removed, with the d_cosim instance
+   median step fell from 0.28 ns to 0.05 ns. The 12 cycles took 12092 to
+   12099 time points in all with the dac_bridge outputs removed, with the d_cosim instance
    removed, with a 20 ns d_cosim delay, with adc_bridge thresholds at
    40 % and 60 % of VDDL, and with a single adc_bridge on the static
    VDDL line and nothing else digital. Without the pacing sources the
@@ -223,10 +223,11 @@ Calibration bench takes 2.4 times the steps of the transfer bench
 Calibration run without the cosim library
    *Failure:* with build/cosim/cal_ctrl_cosim.so missing, ngspice printed
    the load error at set-up and ran the whole transient without the
-   logic, over 60 CPU-minutes.
+   logic.
    *Fix:* the deck's control block opens the library with Python before
    the run and quits with exit code 1 and the message "build it with make
-   cosim" when it cannot. signoff then fails the bench in 3 CPU-seconds.
+   cosim" when it cannot. signoff then fails the four calibration runs of
+   a corner in 3 CPU-seconds.
 
 Comparator
 ==========
