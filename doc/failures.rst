@@ -211,11 +211,12 @@ Calibration bench takes 2.4 times the steps of the transfer bench
    *Cause:* the presence of any XSPICE event-driven instance. The extra
    points are all in the paced windows after the clock edges, where the
    median step fell from 0.28 ns to 0.05 ns. The 12 cycles took 12092 to
-   12099 time points in all with the dac_bridge outputs removed, with the d_cosim instance
-   removed, with a 20 ns d_cosim delay, with adc_bridge thresholds at
-   40 % and 60 % of VDDL, and with a single adc_bridge on the static
-   VDDL line and nothing else digital. Without the pacing sources the
-   same single bridge still took 663 points a cycle.
+   12099 time points (12099 as built) with the dac_bridge outputs
+   removed, with the d_cosim instance removed, with a 20 ns d_cosim
+   delay, with adc_bridge thresholds at 40 % and 60 % of VDDL, and with
+   a single adc_bridge on the static VDDL line and nothing else digital.
+   Without the pacing sources the same single bridge still took 663
+   points a cycle.
    *Fix:* none found in the bench. Slower bridge edges, fewer bridged
    signals or a later drive of the code cannot help, because a bridge
    that never toggles costs the same.
