@@ -176,6 +176,13 @@ Looser solver settings stop at ff_cold
         - 764
         - 4.8
         - finished, sinc2 mean 0.3697
+      * - reltol 1e-4, 20 ns (taken)
+        - ss_hot
+        - 0.37
+        - 160
+        - 850
+        - 5.3
+        - finished, sinc2 mean 0.3697
 
    Every stop came 5 to 10 ns after a clock edge, inside the paced
    window, and names vrefp, which says nothing of the cause (the same
