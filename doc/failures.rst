@@ -183,6 +183,20 @@ Looser solver settings stop at ff_cold
         - 850
         - 5.3
         - finished, sinc2 mean 0.3697
+      * - reltol 1e-4, 20 ns (taken)
+        - tt
+        - 0
+        - 160
+        - 826
+        - 5.2
+        - finished, sinc2 mean 0.0000
+      * - reltol 1e-4, 20 ns (taken)
+        - tt
+        - -0.5
+        - 160
+        - 814
+        - 5.1
+        - finished, sinc2 mean -0.5000
 
    Every stop came 5 to 10 ns after a clock edge, inside the paced
    window, and names vrefp, which says nothing of the cause (the same
