@@ -197,6 +197,13 @@ Looser solver settings stop at ff_cold
         - 814
         - 5.1
         - finished, sinc2 mean -0.5000
+      * - reltol 1e-4, 20 ns (taken)
+        - ff_cold
+        - 0.5
+        - 160
+        - 824
+        - 5.2
+        - finished, sinc2 mean 0.4995
 
    Every stop came 5 to 10 ns after a clock edge, inside the paced
    window, and names vrefp, which says nothing of the cause (the same
@@ -241,6 +248,15 @@ Calibration bench takes 2.4 times the steps of the transfer bench
    *Fix:* none found in the bench. Slower bridge edges, fewer bridged
    signals or a later drive of the code cannot help, because a bridge
    that never toggles costs the same.
+
+Start-up bench over its CPU budget
+   *Failure:* with the settings taken, the start-up bench cost 661 CPU-s
+   over its four corners (tt 173, ss_hot 164, ss_cold 164, ff_cold 161)
+   against a budget of 600, although its run was cut from 20 us to 13 us.
+   *Cause:* after the 1 us ramp the bench is a converting modulator, and
+   it pays the transfer bench's cost a cycle for its 33 cycles.
+   *Fix:* none beyond the shorter run. The figures on these runs are
+   9.38, 10.16, 9.77 and 9.38 us, the same as on the 20 us runs.
 
 Calibration run without the cosim library
    *Failure:* with build/cosim/cal_ctrl_cosim.so missing, ngspice printed
