@@ -256,7 +256,8 @@ Start-up bench over its CPU budget
    *Cause:* after the 1 us ramp the bench is a converting modulator, and
    it pays the transfer bench's cost a cycle for its 33 cycles.
    *Fix:* none beyond the shorter run. The figures on these runs are
-   9.38, 10.16, 9.77 and 9.38 us, the same as on the 20 us runs.
+   9.38, 10.16, 9.77 and 9.38 us. Longer runs gave the same at ss_cold
+   and ff_cold and one cycle more (9.77 us) at tt.
 
 Calibration run without the cosim library
    *Failure:* with build/cosim/cal_ctrl_cosim.so missing, ngspice printed
