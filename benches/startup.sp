@@ -47,14 +47,14 @@ xdut   vdd 0 vddl inp inn vrefp vcm vrefn ibias clk rst_n ofs_en c3 c2 c1 c0 dou
 +      modulator
 cdout  dout  0  0.5p
 
-* The charge floor of 0.1 pC halves the steps a cycle, with reltol 1e-4
-* from the sign-off configuration.
-.option chgtol=1e-13
+.include $ROOT/benches/solver.inc
 
-* A 5 ns maximum step: with 20 ns, ngspice stopped with a time step too
-* small during the ramp at ss_cold.
+* The run ends at 13 us, after falling edge 33. A line counts as settled
+* once it stays within its band through the last two samples, so a
+* figure up to the row's 12.5 us limit (edge 32) can still be measured.
+* The slowest figure on longer runs was 10.2 us at ss_hot.
 
-.tran 1n 20u 0 5n
+.tran 1n 13u 0 {step_max}
 
 .control
 save v(clk) v(xdut.vbn) v(xdut.vbp) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.sump) v(xdut.xint1.sumn)
