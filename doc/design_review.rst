@@ -113,6 +113,18 @@ severity, the fix taken and the sign-off row or test that covers it.
        lower margin. Phase 1 is the lower one for OTA A: 76.9 degrees
        against 102.9 in phase 2 at tt (signoff sim ota1_loop, schematic).
      - ota1_phase_margin, ota2_phase_margin and their common-mode rows
+   * - R11
+     - One CI run cost 597 CPU-minutes (92 minutes on 8 cores, CI run of
+       ef539ad), against CI's 120-minute limit, with transfer at 4.3 to
+       6.7 CPU-s a cycle and calibration at 9.7 to 14.6.
+     - serious
+     - One solver include for the whole-modulator decks, the offset
+       sweep in one run a corner (47 to about 8 CPU-minutes), a shorter
+       transfer lead-in and start-up run. Every faster option set tried
+       stopped in a full-length transfer run, and the calibration bench's
+       extra steps come from any event-driven instance, so the budget of
+       2.5 and 3 CPU-s a cycle stays unmet (doc/failures.rst).
+     - CPU times in the README, cpu_budget in signoff/pending
    * - R12
      - The clock level shifter's latch nodes drove their loads directly,
        so CLKHB dipped below ground at ff_cold and its pmos saw 4.09 V,
