@@ -516,3 +516,21 @@ Comparison in an ngspice control block
    *Failure:* a control-block "let" with ">" was read as output
    redirection.
    *Fix:* comparisons in control blocks use gt and lt.
+
+Open failures
+=============
+
+Driven gate lines beyond the supply at ss_cold
+   *Failure:* with the operating point mended by the node shunts, the
+   stress bench at ss_cold gives 0.225 V beyond the 3.0 V supply against
+   the over_supply row's 0.1 V (``signoff sim`` of stress with the drawn
+   first integrator extracted). The DAC gating outputs DPB and DNB reach
+   3.25 V and the offset array's P1B line 3.23 V when they switch.
+   *Cause:* these lines drive the gates of the wide transmission gates
+   of both integrators and of the array. At the slow and cold corner
+   their drivers are weakest, so the channel charge coupled through the
+   switch gates lifts the line before the driver pulls it back.
+   *Fix:* not taken yet. Stronger final drivers or kick loads on these
+   lines are the candidates, each to be checked at every corner against
+   the comparator's DAC delay and the stress bench. The row stays in
+   signoff/pending.
