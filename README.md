@@ -37,52 +37,49 @@ of CLK and drives OFS_EN and OFS_CODE back into the modulator.
 
 ## 2 Results
 
-The table below lists the figures of the sign-off rows. Every figure is
-from the schematic, with the kit's junction-area defaults and estimated
-wire loads, taken with `signoff sim signoff/modulator.toml BENCH --corner
-CORNER` or by the CI run of `signoff run` on a clean clone of the final
-sources (every row below except the OTA noise and gm figures at tt); no
-layout and no model exist yet. The worst corner is the lowest
-of tt, ss_hot, ss_cold and ff_cold for a minimum and the highest for a
-maximum.
+The first integrator (ota1, int1_sc and ofs_array) is drawn in Magic and
+every bench that holds it simulates its extracted netlist (capacitance
+only). Every other block is simulated from its schematic with the kit's
+junction-area defaults and estimated wire loads. No model exists yet.
+The figures below come from single `signoff sim` runs of each bench at each corner on the stated netlist (the CI run of 6bfd04b had not finished when this table was written).
 
-| row | limit | tt | worst corner | bench |
-|---|---|---|---|---|
-| transfer_typical, sinc2 mean error at -0.5, 0, +0.5 V | at most 0.01 | 0.0005 | (tt only) | transfer |
-| transfer_mismatch, error at 0 V, 3 samples | at most 0.01 | 0.0014 | (tt only) | transfer |
-| transfer, sinc2 mean error | at most 0.02 | 0.0005 | 0.0005 (tt) | transfer |
-| OTA A DC gain over +-0.8 V output | at least 60 dB | 86.7 dB | 83.2 dB (ss_hot) | ota1_dc |
-| OTA A phase margin, lower of the two phases | at least 60 deg | 76.9 deg | 75.3 deg (ff_cold) | ota1_loop |
-| OTA A common-mode phase margin | at least 45 deg | 82.5 deg | 81.6 deg (ss_hot) | ota1_loop |
-| OTA B phase margin | at least 60 deg | 74.3 deg | 73.0 deg (ff_cold) | ota2_loop |
-| OTA B common-mode phase margin | at least 45 deg | 71.4 deg | 70.5 deg (ss_hot) | ota2_loop |
-| first integrator settling to 0.05 % | at most 160 ns | 97.2 ns | 152.1 ns (ss_hot) | int1_step |
-| start-up to settled bias and common modes | at most 12.5 us | 8.59 us | 8.98 us (ss_hot) | startup |
-| power from both supplies | at most 3.5 mW | 0.94 mW | (tt only) | power |
-| OTA A noise at 1 kHz (own row) | at most 70 nV/rtHz | 47.3 | 58.7 (ss_hot) | ota1_dc |
-| OTA A gm (own row) | at least 0.5 mS | 0.81 mS | 0.64 mS (ss_hot) | ota1_dc |
-| clock gap (own row) | at least 3 ns | 7.14 ns | 4.43 ns (ff_cold) | clockgen |
-| calibration residual, -0.35, 0 and +0.35 V at tt, +0.35 V at every corner | at most 75 mV | 5.7, 24.6 and 7.6 mV | 7.6 mV (tt) | calibration |
-| comparator decision for 1 mV (own row) | at most 20 ns | 1.91 ns | 3.21 ns (ss_hot) | comparator |
-| level shifter delay (own row) | at most 20 ns | 3.69 ns | 6.98 ns (ss_hot) | ls_up |
-| offset array step, smallest and largest (own rows) | 47.7 to 58.3 mV | 52.95 to 52.98 mV | 52.87 mV (ss_hot) | ofs_sweep |
-| offset array with OFS_EN low, code 15 (own row) | at most 1 mV | 0.011 mV | 0.011 mV | ofs_sweep |
-| peak terminal voltage while converting (printed) | 3.3 V rating | | 4.09 V (ff_cold) | stress |
+| row | limit | tt | worst corner | netlist | bench |
+|---|---|---|---|---|---|
+| transfer, sinc2 mean of 128 cycles | error at most 0.02 | 0.5000 at 0.5 V, 0.0000 at 0 V | 0.3697 at 0.37 V (ss_hot, ss_cold), 0.2995 at 0.3 V (ff_cold) | schematic | transfer |
+| calibration residual at +0.35 V | at most 75 mV | 5.7 mV (code 14) | not run at the other corners outside CI | schematic | calibration |
+| ota1_gain, over +-0.8 V output | at least 60 dB | 85.9 dB | 82.6 dB (ss_hot) | layout | ota1_dc |
+| ota1_phase_margin | at least 60 deg | 70.5 deg | 68.9 deg (ff_cold) | layout | ota1_loop |
+| ota1_cm_phase_margin | at least 45 deg | 84.1 deg | 83.3 deg (ss_hot) | layout | ota1_loop |
+| int1_settling | at most 160 ns | 82.6 ns | 137.8 ns (ss_hot) | layout | int1_step |
+| startup | at most 12.5 us | 9.38 us | 10.16 us (ss_hot) | schematic | startup |
+| power | at most 3.5 mW | 1.21 mW | (tt only) | schematic | power |
+| ofs_step_min and ofs_step_max | 47.7 to 58.3 mV | 53.45 to 54.16 mV | 53.31 to 54.37 mV | layout | ofs_sweep |
+| over_supply | at most 0.1 V | 0.089 V | 0.225 V (ss_cold), missed | layout | stress |
+| comparator_decision | at most 20 ns | 4.66 ns | 8.03 ns (ss_hot) | schematic | comparator |
+| ls_up_delay | at most 20 ns | 4.04 ns | 7.57 ns (ss_hot) | schematic | ls_up |
 
-The offset array works in the first integrator as the modulator holds
-it: `make ofs-sweep` (the ofs_sweep bench at tt) gives -397.2 mV at
-code 0, -26.5 mV at code 7, +26.5 mV at code 8 and +397.1 mV at code 15,
-steps of 52.95 to 52.98 mV, and 0.011 mV with OFS_EN low.
+The drawn cells pass their own sign-off (DRC, LVS and one row each) in
+the same CI run. Their areas are given below.
 
-The calibration logic runs in the transistor-level loop through d_cosim.
-In the CI run it found code 14 for a +0.35 V bridge offset at every
-corner, with residuals of 7.6 mV (tt), 3.8 mV (ss_hot), 5.7 mV (ss_cold)
-and 5.7 mV (ff_cold) from an untrimmed 360.3 mV. At tt it found code 1
-for -0.35 V (untrimmed -352.9 mV, residual 5.7 mV) and code 8 for 0 V
-(residual 24.6 mV, the half step of code 8). Every part not built yet
-(the model, the layout of the first integrator, the logic's reset test,
-bench and flow, the datasheet and three planted faults) and every figure
-not yet met are listed in signoff/pending.
+| cell | area | own row |
+|---|---|---|
+| ota1 | 191.3 x 203.8 um (38,985 um^2) | DC gain over +-0.8 V output, 82.6 dB worst (ss_hot) |
+| int1_sc | 78,241 um^2 | charge gain Cs/Ci, 0.2517 to 0.2520 |
+| ofs_array | 58,982 um^2 | array step against an ideal virtual ground |
+
+The mismatch rows run a few samples at tt in CI. `make mismatch` ran 40
+samples of each block bench at tt, and every sample met its row
+(doc/mismatch.rst): OTA A offset sigma 0.46 mV, OTA B 1.98 mV,
+comparator 6.8 mV, int1 settling 83.5 ns worst. `make crossings` ran each
+block's shortest bench at six crossings of the operating ranges, and
+every row was met (doc/crossings.rst).
+
+Every part not built yet (the model, the logic's reset test, bench and
+flow, the spectrum scripts, the datasheet and two planted faults) and
+every figure not yet met are listed in signoff/pending, which CI prints.
+Two figures are unmet: the largest terminal voltage beyond the supply at
+ss_cold (over_supply, 0.225 V against 0.1 V) and the CPU budget of the
+whole-modulator benches (cpu_budget).
 
 ## 3 Use
 
@@ -121,35 +118,32 @@ which CI prints with a reason for each row.
 
 ## 5 Simulation time
 
-The whole-modulator benches dominate the run time. The figures below are
-the times of single-threaded ngspice runs in the CI run of `signoff run`
-on a clean clone, with eight runs sharing eight cores, so they stand for
-CPU time within a few per cent.
+The whole-modulator benches dominate the run time. They take their solver
+settings from benches/solver.inc: gear integration, reltol 1e-4, a
+20 ns maximum step, a charge floor of 0.1 pC, 1 TOhm from every node to
+ground for the operating point at ss_cold, and pacing breakpoints after
+each clock edge. Every faster set tried stopped with a time step too
+small in at least one full-length transfer run (doc/failures.rst). The
+figures below are single-threaded `signoff sim` runs on the schematic,
+timed with /usr/bin/time on a shared machine whose load average was near
+11 on 8 cores, so they read high.
 
-| bench | cycles | time of one run | CPU-s a cycle |
-|---|---|---|---|
-| transfer | 168 | 12.2 to 14.2 min at tt and ss_hot, 16.9 to 18.8 min at ss_cold and ff_cold | 4.3 to 6.7 |
-| calibration | 248 | 40.3 to 43.4 min at tt and ss_hot, 58.5 and 60.6 min at ss_cold and ff_cold | 9.7 to 14.6 |
-| startup | 51 | 4.0 to 7.2 min (5 ns maximum step) | 4.7 to 8.4 |
-| power | 24 | 2.5 min | 6.3 |
-| stress | 6 | 1.0 min | 10 |
-| ofs_sweep | 36, one run | 1.5 min at tt and ss_hot, 2.1 min at ff_cold (single `signoff sim` runs, extracted int1_sc and ofs_array) | 2.5 to 3.4 |
-| int1_step | 8 | 1.6 to 3.0 min (0.5 ns maximum step) | 12 to 22 |
-| block benches (ota1_dc, ota1_loop, ota2_loop, clockgen, comparator, ls_up) | | under 1 min each | |
+| bench | cycles | CPU-s of one run | CPU-s a cycle | budget a cycle |
+|---|---|---|---|---|
+| transfer | 160 | 764 to 850 | 4.8 to 5.3 | 2.5 |
+| calibration | 272 | 2521 at tt | 9.3 | 3 |
+| startup | 33 | 161 to 173 (661 over the corners) | 4.9 to 5.2 | |
+| power | 48 | 302 | 6.3 | |
+| stress | 6 | 33 to 47 | | |
+| ofs_sweep | 36, one run | 84 to 124 (extracted) | 2.3 to 3.4 | |
+| int1_step | 8 | 138 to 162 (extracted) | | |
+| comparator | 3 passes | 50 to 53 | | |
 
-The whole CI run took 92 minutes on 8 cores (597 CPU-minutes). The
-calibration runs at the cold corners set its length, since they start
-after the transfer runs.
-
-The plan's budget is 3 CPU-s a cycle. At the default reltol the whole
-modulator stops with a time step too small (see doc/failures.rst), so
-every bench runs at reltol = 1e-4. The whole-modulator decks add a
-charge floor (chgtol = 1e-13), which halves the steps a cycle, and
-pacing breakpoints after each clock edge. The transfer bench then takes
-about 4.4 CPU-s a cycle at tt, and the calibration bench about twice
-that, because the offset array and the logic switch every cycle. The
-unmet budget is listed in signoff/pending. The sign-off configuration
-sets patience = 2, which doubles every time-out.
+The calibration bench takes about 1.8 times the transfer bench's time a
+cycle. Its extra time steps come from the presence of any event-driven
+instance, even one bridge on a static line, so no change of the bench's
+digital coupling reduced them. The missed budgets are listed in
+signoff/pending as cpu_budget.
 
 ## 6 Files
 
