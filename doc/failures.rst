@@ -534,3 +534,13 @@ Driven gate lines beyond the supply at ss_cold
    lines are the candidates, each to be checked at every corner against
    the comparator's DAC delay and the stress bench. The row stays in
    signoff/pending.
+
+Solver stops on the extracted first integrator
+   *Failure:* in the CI run of 6bfd04b the startup bench at tt stopped at
+   0.65 us and the ofs_sweep bench at tt and ss_cold at 5.68 us with a
+   time step too small on vrefp. Both had finished on the schematic.
+   *Cause:* not found. The offset sweep runs at reltol 1e-3 without the
+   pacing breakpoints, and the extracted wiring changes where the stop
+   falls.
+   *Fix:* not taken yet. The rows stay binding and CI is red until
+   both benches finish at every corner.

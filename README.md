@@ -41,7 +41,7 @@ The first integrator (ota1, int1_sc and ofs_array) is drawn in Magic and
 every bench that holds it simulates its extracted netlist (capacitance
 only). Every other block is simulated from its schematic with the kit's
 junction-area defaults and estimated wire loads. No model exists yet.
-The figures below come from single `signoff sim` runs of each bench at each corner on the stated netlist (the CI run of 6bfd04b had not finished when this table was written).
+The figures below come from single `signoff sim` runs of each bench at each corner on the stated netlist (the CI run of 6bfd04b met transfer, calibration, the OTA A rows, int1_settling and the mismatch rows on the extracted first integrator, but lost the startup run at tt and the ofs_sweep runs at tt and ss_cold to a time step too small, so it did not pass).
 
 | row | limit | tt | worst corner | netlist | bench |
 |---|---|---|---|---|---|
