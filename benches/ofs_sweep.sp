@@ -92,11 +92,10 @@ xint2  vdd 0 x1p x1n vrefp vrefn vcm x2p x2n vbn vbnc vbp vbpc
 + v(xint1.sump)=1.5 v(xint1.sumn)=1.5 v(xint2.sump)=1.5 v(xint2.sumn)=1.5
 + v(xint1.xota.cmc)=0.88 v(xint2.xota.cmc)=0.92
 
-* 17 segments of two cycles after 1.75 cycles of lead-in. The run
-* relaxes reltol to 1e-3 because x1 is read only at rest, in the middle
-* of phase 1. At tt this gave the figures of reltol = 1e-4 within
-* 0.02 mV, at half the CPU time.
-.option chgtol=1e-13 reltol=1e-3
+* 17 segments of two cycles after 1.75 cycles of lead-in. reltol stays
+* at the configuration's 1e-4: at 1e-3 the extracted first integrator
+* stopped with a time step too small at tt and ss_cold in CI.
+.option chgtol=1e-13
 
 * The operating point at ss_cold fails gmin and source stepping and falls
 * back to a transient one. 1 TOhm from every node to ground lets it
