@@ -27,9 +27,7 @@ RSTRBB strbbs strbb  1k
 
 * delayed phase 2 for the dac_ctrl load
 VP2D   p2ds   0  pulse(0 {vdd} 250n 1n 1n {period/2-10n} {period})
-VP2DB  p2dbs  0  pulse({vdd} 0 250n 1n 1n {period/2-10n} {period})
 RP2D   p2ds   phi2d  1k
-RP2DB  p2dbs  phi2db 1k
 
 * reset released in phase 2 of the first cycle
 VRST   rsts   0  pwl(0 0 300n 0 301n {vdd})
@@ -67,7 +65,7 @@ XCINN  inn    vss  cap_cmim w=5.77u l=5.77u
 * ----------------------------------------------------------------------
 
 XCMP   vdd vss inp inn strb strbb rstb vbn d db  comparator
-XDAC   vddc vss d db phi2d phi2db dp dpb dn dnb  dac_ctrl
+XDAC   vddc vss d db phi2d dp dpb dn dnb  dac_ctrl
 XLD    vddc vddl vss d dout  ls_down
 XC1    dp     vss  cap_cmim w=11.5u l=11.5u
 XC2    dpb    vss  cap_cmim w=11.5u l=11.5u

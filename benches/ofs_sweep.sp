@@ -28,7 +28,7 @@ vd     ds   0   pulse(0 {vdd} {per/2+40n} 1n 1n {per-1n} {2*per})
 rd     ds   d   1k
 vdb    dbs  0   pulse({vdd} 0 {per/2+40n} 1n 1n {per-1n} {2*per})
 rdb    dbs  db  1k
-xdac   vdd 0 d db phi2d phi2db dp dpb dn dnb dac_ctrl
+xdac   vdd 0 d db phi2d dp dpb dn dnb dac_ctrl
 
 * ----------------------------------------------------------------------
 * Enable and code per segment, through the level shifters

@@ -53,8 +53,14 @@ cdout  dout  0  0.5p
 * once it stays within its band through the last two samples, so a
 * figure up to the row's 12.5 us limit (edge 32) can still be measured.
 * The slowest figure on longer runs was 10.2 us at ss_hot.
+*
+* The step is held to 5 ns here, not the shared 20 ns: through the supply
+* ramp every device crosses its threshold, and with 20 ns the tt run on
+* the extracted first integrator stopped at 0.65 us with a time step too
+* small. The whole 13 us run took 277 CPU-s at tt with 5 ns, against 270
+* to 286 s at the other corners with 20 ns.
 
-.tran 1n 13u 0 {step_max}
+.tran 1n 13u 0 5n
 
 .control
 save v(clk) v(xdut.vbn) v(xdut.vbp) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(xdut.xint1.sump) v(xdut.xint1.sumn)

@@ -517,30 +517,70 @@ Comparison in an ngspice control block
    redirection.
    *Fix:* comparisons in control blocks use gt and lt.
 
-Open failures
-=============
+Drawn first integrator in the whole modulator
+=============================================
 
 Driven gate lines beyond the supply at ss_cold
    *Failure:* with the operating point mended by the node shunts, the
-   stress bench at ss_cold gives 0.225 V beyond the 3.0 V supply against
+   stress bench at ss_cold gave 0.225 V beyond the 3.0 V supply against
    the over_supply row's 0.1 V (``signoff sim`` of stress with the drawn
-   first integrator extracted). The DAC gating outputs DPB and DNB reach
-   3.25 V and the offset array's P1B line 3.23 V when they switch.
-   *Cause:* these lines drive the gates of the wide transmission gates
-   of both integrators and of the array. At the slow and cold corner
-   their drivers are weakest, so the channel charge coupled through the
-   switch gates lifts the line before the driver pulls it back.
-   *Fix:* not taken yet. Stronger final drivers or kick loads on these
-   lines are the candidates, each to be checked at every corner against
-   the comparator's DAC delay and the stress bench. The row stays in
-   signoff/pending.
+   first integrator extracted). The DAC gating outputs DPB and DNB reached
+   3.25 V and the offset array's P1B line 3.23 V when they switched.
+   *Cause:* three couplings into a line held high by a pull-up that was
+   turning off or weak. (1) dac_ctrl drove DP from PHI2DB and DPB from
+   PHI2D, and PHI2DB fell about 0.3 ns before PHI2D rose, so DP rose
+   while DPB still floated high. (2) The extracted wiring ran the phase-1
+   line P1B of the array beside V (21 fF) and P1 beside P1B (25 fF), and
+   in int1_sc DN beside DPB (6.7 fF). (3) The phase bus rises in 0.2 ns
+   at ss_cold, and fed straight into the nand gates of dac_ctrl it lifted
+   DNB 0.107 V through the gates' own input devices.
+   *Fix:* dac_ctrl derives each pair from one nand and its inverter
+   (DP = not DPB), through a local two-inverter buffer of PHI2D that
+   gives the nand inputs an edge of about 1 ns; the unused PHI2DB input
+   went. The array's four phase lines and int1_sc's DAC pairs are parted
+   by VSS shield tracks (P1B to V now 3.6 fF, P1 to P1B 7.9 fF, DN to
+   DPB 0.3 fF). Stress bench after the fix (``signoff sim`` of stress,
+   extracted first integrator): 0.082 V at tt, 0.074 V at ss_hot,
+   0.089 V at ss_cold and 0.099 V at ff_cold, where the clock
+   generator's own stage sets the figure as before. Steps 0.225, 0.149
+   (dac_ctrl inverters), 0.107 (shields) and 0.089 V (phase buffer) at
+   ss_cold.
 
-Solver stops on the extracted first integrator
+Start-up run stopped during the supply ramp
    *Failure:* in the CI run of 6bfd04b the startup bench at tt stopped at
-   0.65 us and the ofs_sweep bench at tt and ss_cold at 5.68 us with a
-   time step too small on vrefp. Both had finished on the schematic.
-   *Cause:* not found. The offset sweep runs at reltol 1e-3 without the
-   pacing breakpoints, and the extracted wiring changes where the stop
-   falls.
-   *Fix:* not taken yet. The rows stay binding and CI is red until
-   both benches finish at every corner.
+   0.65 us with a time step too small on vrefp, on the extracted first
+   integrator; a short copy of the deck stopped at the same instant in
+   14 CPU-s, also with trapezoidal integration and without the node
+   shunts.
+   *Cause:* the 20 ns maximum step of the shared solver settings. During
+   the ramp every device crosses its threshold between the paced windows.
+   *Fix:* the start-up deck holds the step to 5 ns (its comment says
+   why). The whole 13 us run then took 277 CPU-s at tt, against 270 to
+   286 s at the other corners with 20 ns; breakpoints every 2.5 ns
+   through the ramp alone also finished, at 302 CPU-s.
+
+Offset sweep stopped on the extracted first integrator
+   *Failure:* in the same CI run the ofs_sweep bench stopped at 5.68 us
+   at tt and ss_cold.
+   *Cause:* the deck ran at reltol 1e-3 against the configuration's
+   1e-4.
+   *Fix:* back at 1e-4 it finished at every corner: steps 53.31 to
+   54.38 mV, disabled array at most 0.060 mV (``signoff sim`` of
+   ofs_sweep, 240 to 285 CPU-s a corner).
+
+Output common mode following the bit pattern on the drawn OTA A
+   *Failure:* the start-up bench at ss_hot on the extracted first
+   integrator gave 12.5 us, the end of its run: the output common mode of
+   the first integrator moved 12 mV from cycle to cycle with the bit
+   pattern, against 0.3 mV on the schematic, so it never stayed within
+   its 10 mV band of the last sample.
+   *Cause:* OTA A's layout ran the CMFB control node's column beside
+   OUTN alone (22 fF against 2.6 fF to OUTP), so the differential output
+   swing moved the common-mode control.
+   *Fix:* the columns of each pair sit symmetric about the net between
+   them (CMC between OUTN and OUTP, TAIL between INP and INN) and the
+   two CMC capacitor tracks lie between the output tracks: CMC to OUTN
+   19.1 fF, to OUTP 15.9 fF. The ripple fell to 8.5 mV at ss_hot, and
+   the start-up figure to 9.38 us there and 9.77 us at tt. The rest of
+   the ripple is not yet traced; it stays inside the band with 1.5 mV to
+   spare, so the figure is fragile.

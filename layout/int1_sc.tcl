@@ -289,7 +289,11 @@ foreach type {nmos pmos} w [list $nmos_w $pmos_w] {
 # is centred 0.81 um above the channel width.
 set sd_tracks {VCM VREFP VREFN {INP INN} {CDBP CDBN} CSBP CSBN {CSTP CSTN}
                {TOPP TOPN} {SUMP SUMN}}
-set gate_tracks {PHI1 PHI1B PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB DP DPB DN DNB}
+# A VSS shield (-) parts the phases from the DAC lines and the P side's
+# DAC pair from the N side's: unshielded, DN's rise lifted DPB, held high
+# by one nand pmos, 0.15 V beyond the supply at ss_cold (6.7 fF).
+set gate_order  {PHI1 PHI1B PHI1D PHI1DB PHI2 PHI2B PHI2D PHI2DB - DP DPB - DN DNB}
+set gate_tracks [lsearch -all -inline -not -exact $gate_order -]
 set sd_top   202.6
 set sd_pitch 1.4
 set gate_bottom 217.0
@@ -301,8 +305,13 @@ foreach nets $sd_tracks {
     incr k
 }
 set k 0
-foreach net $gate_tracks {
-    set track($net) [expr {$gate_bottom + $k * $gate_pitch}]
+set shield_ys {}
+foreach net $gate_order {
+    if {$net eq "-"} {
+        lappend shield_ys [expr {$gate_bottom + $k * $gate_pitch}]
+    } else {
+        set track($net) [expr {$gate_bottom + $k * $gate_pitch}]
+    }
     incr k
 }
 
@@ -395,6 +404,20 @@ foreach net $gate_tracks {
     rect m3 [expr {$lo - 0.5}] [expr {$track($net) - 0.15}] \
         [expr {$hi + 0.5}] [expr {$track($net) + 0.15}]
 }
+
+# Shields, tied to the VSS rail at the right end of the row
+set shield_x [expr {$row_right - 1.0}]
+set shield_left $row_right
+foreach net $gate_tracks {
+    set shield_left [expr {min($shield_left, [lindex $span($net) 0] - 0.5)}]
+}
+foreach y $shield_ys {
+    rect m3 $shield_left [expr {$y - 0.15}] [expr {$shield_x + 0.15}] [expr {$y + 0.15}]
+    via via2 $shield_x $y 0.15
+}
+rect m2 [expr {$shield_x - 0.15}] [expr {$vss_y - 0.15}] \
+    [expr {$shield_x + 0.15}] [expr {[lindex $shield_ys end] + 0.15}]
+via via1 $shield_x $vss_y 0.1
 
 foreach net [array names spine_x] {
     set x  $spine_x($net)

@@ -331,6 +331,24 @@ proc spans_of {pins_name} {
 array set sd_track   [assign_tracks [spans_of sd_pins] 1.5]
 array set gate_track [assign_tracks [spans_of gate_pins] 1.5]
 
+# The four phase lines run the whole row side by side, and a VSS shield
+# track parts each from the next. Unshielded, a line held high by one
+# device was lifted beyond the supply at ss_cold by its rising neighbour:
+# P1B by V (21 fF, 0.22 V) and P1 and V by their own complements as these
+# rose first at the end of a phase (25 fF, 0.12 V).
+set phase_lines {P1 P1B V VB}
+set base $gate_track(P1)
+foreach net $phase_lines k {0 1 2 3} {
+    if {$gate_track($net) != $base + $k} {
+        error "ofs_array: the phase lines are not on adjacent tracks"
+    }
+}
+set shield_tracks {}
+foreach net $phase_lines k {0 1 2 3} {
+    set gate_track($net) [expr {$base + 2 * $k}]
+    if {$k > 0} { lappend shield_tracks [expr {$base + 2 * $k - 1}] }
+}
+
 set sd_count 0
 foreach net [array names sd_track] { set sd_count [expr {max($sd_count, $sd_track($net) + 1)}] }
 
@@ -438,6 +456,21 @@ foreach net [array names gate_track] {
     rect m3 [expr {[lindex $xs 0] - 0.5}] [expr {$gtrack($net) - 0.15}] \
         [expr {[lindex $xs end] + 0.5}] [expr {$gtrack($net) + 0.15}]
 }
+
+# Shields, tied to the VSS rail past the joints at the right end
+set shield_x [expr {$row_right + 1.5 + 1.2 * [llength $joined]}]
+set shield_left $row_right
+foreach net $phase_lines {
+    set shield_left [expr {min($shield_left, [lindex [lsort -real $gate_pins($net)] 0] - 0.5)}]
+}
+foreach k $shield_tracks {
+    set y [expr {$gate_bottom + $k * $gate_pitch}]
+    rect m3 $shield_left [expr {$y - 0.15}] [expr {$shield_x + 0.15}] [expr {$y + 0.15}]
+    via via2 $shield_x $y 0.15
+}
+rect m2 [expr {$shield_x - 0.15}] [expr {$vss_y - 0.15}] [expr {$shield_x + 0.15}] [expr {$y + 0.15}]
+rect m1 $row_right [expr {$row_base - 1.5}] [expr {$shield_x + 0.3}] [expr {$row_base - 0.6}]
+via via1 $shield_x $vss_y 0.1
 
 foreach net $joined {
     set x $joint_x($net)

@@ -13,8 +13,13 @@ load ota1
 units microns
 
 # ---- nets and their columns -------------------------------------------------
-set nets {VSS VDD TAIL INP INN FOLDN FOLDP VBN VBNC VBP VBPC SINKN SINKP CMC
-          OUTN OUTP VCM TOPP BOTP TOPN BOTN PHI1 PHI1B PHI2 PHI2B}
+# Columns of a differential pair sit symmetric about the net between them:
+# TAIL between INP and INN, each input beside its own drain, and CMC between
+# OUTN and OUTP. With CMC beside OUTN alone (22 fF against 2.6 fF to OUTP)
+# the output swing moved the common-mode control, and the extracted
+# integrator's output common mode followed the bit pattern by 13 mV.
+set nets {VSS VDD FOLDN INP TAIL INN FOLDP VBN VBNC VBP VBPC SINKN SINKP OUTN
+          CMC OUTP VCM TOPP BOTP TOPN BOTN PHI1 PHI1B PHI2 PHI2B}
 set pitch 0.8
 set index 0
 foreach net $nets {
@@ -210,13 +215,14 @@ foreach order {ABBAABBA BAABBAAB ABBAABBA BAABBAAB} {
 
 # ---- capacitors -------------------------------------------------------------
 # Top plates leave on TopMetal1 to the left and bottom plates on Metal5 to
-# the right. Every terminal gets its own track height.
+# the right. Every terminal gets its own track height, and the two CMC
+# tracks lie between the OUTP and OUTN tracks, one beside each output.
 set center [expr {$y + 8.0}]
 set x [expr {$x0 + 5.0}]
 set serial 0
 foreach {side top bottom topoffset bottomoffset} {
     11.5 OUTP CMC  -4.0 -3.3
-    11.5 OUTN CMC  -2.6 -1.9
+    11.5 OUTN CMC  -1.9 -2.6
     8.1  TOPP BOTP -1.2 -0.5
     8.1  TOPN BOTN  0.2  0.9
 } {

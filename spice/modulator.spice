@@ -42,7 +42,7 @@ XINT2   VDD VSS X1P X1N VREFP VREFN VCM X2P X2N VBN VBNC VBP VBPC
 * ----------------------------------------------------------------------
 
 XCMP    VDD VSS X2P X2N STRB STRBB RSTH VBN D DB comparator
-XDAC    VDD VSS D DB PHI2D PHI2DB DP DPB DN DNB dac_ctrl
+XDAC    VDD VSS D DB PHI2D DP DPB DN DNB dac_ctrl
 XLSD    VDD VDDL VSS D DOUT ls_down
 
 XWX2P   X2P VSS cparasitic c=20f
