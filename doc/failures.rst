@@ -574,13 +574,18 @@ Output common mode following the bit pattern on the drawn OTA A
    the first integrator moved 12 mV from cycle to cycle with the bit
    pattern, against 0.3 mV on the schematic, so it never stayed within
    its 10 mV band of the last sample.
-   *Cause:* OTA A's layout ran the CMFB control node's column beside
-   OUTN alone (22 fF against 2.6 fF to OUTP), so the differential output
-   swing moved the common-mode control.
-   *Fix:* the columns of each pair sit symmetric about the net between
-   them (CMC between OUTN and OUTP, TAIL between INP and INN) and the
-   two CMC capacitor tracks lie between the output tracks: CMC to OUTN
-   19.1 fF, to OUTP 15.9 fF. The ripple fell to 8.5 mV at ss_hot, and
-   the start-up figure to 9.38 us there and 9.77 us at tt. The rest of
-   the ripple is not yet traced; it stays inside the band with 1.5 mV to
-   spare, so the figure is fragile.
+   *Cause:* OTA A's layout, and OTA A's alone (start-up runs at tt with
+   only ota1 extracted: 8.7 mV; with only int1_sc extracted: 0.3 mV).
+   Its CMFB control node's column ran beside OUTN alone (22 fF against
+   2.6 fF to OUTP), and the CMFB capacitors' tracks and columns put BOTP,
+   which joins CMC in phase 1, beside TOPN, which joins OUTN (19 fF). The
+   differential output swing therefore moved the common-mode control.
+   *Fix:* OTA A's columns, capacitor tracks and CMFB switch tracks mirror
+   about CMC (BOTP TOPP OUTP CMC OUTN TOPN BOTN), with TAIL between INP
+   and INN. CMC's coupling to the P side is now 37.7 fF and to the N side
+   41.3 fF, counting the capacitor terminals that join it in phase 1.
+   The ripple fell to 8.5 mV after the first step (CMC column between
+   the outputs) and to 0.9 mV after the second (start-up at tt with only
+   ota1 extracted). Moving a top-plate track to 0.25 um from its plate's
+   edge on the way gave two TopMetal1 width errors in the DRC, and the
+   tracks were shifted 0.3 um to keep 1 um inside the plates.

@@ -14,12 +14,13 @@ units microns
 
 # ---- nets and their columns -------------------------------------------------
 # Columns of a differential pair sit symmetric about the net between them:
-# TAIL between INP and INN, each input beside its own drain, and CMC between
-# OUTN and OUTP. With CMC beside OUTN alone (22 fF against 2.6 fF to OUTP)
-# the output swing moved the common-mode control, and the extracted
+# TAIL between INP and INN, each input beside its own drain, and the CMFB
+# nets mirrored about CMC (BOTP TOPP OUTP CMC OUTN TOPN BOTN) with a bias
+# line at each end. With CMC beside OUTN alone and BOTP beside TOPN, the
+# output swing moved the common-mode control, and the extracted
 # integrator's output common mode followed the bit pattern by 13 mV.
-set nets {VSS VDD FOLDN INP TAIL INN FOLDP VBN VBNC VBP VBPC SINKN SINKP OUTN
-          CMC OUTP VCM TOPP BOTP TOPN BOTN PHI1 PHI1B PHI2 PHI2B}
+set nets {VSS VDD FOLDN INP TAIL INN FOLDP VBN VBNC VBP SINKN SINKP VBPC BOTP
+          TOPP OUTP CMC OUTN TOPN BOTN VCM PHI1 PHI1B PHI2 PHI2B}
 set pitch 0.8
 set index 0
 foreach net $nets {
@@ -64,9 +65,10 @@ proc stack {x y layers vias} {
 
 # ---- a row of devices on shared tracks --------------------------------------
 # Each segment is one generated device {nf columns gates}: the nets of its
-# nf+1 diffusion columns from left to right and of its nf gates.
+# nf+1 diffusion columns from left to right and of its nf gates. The
+# source-drain tracks go in order of first use, or in the given order.
 set serial 0
-proc row {type w l segments ybase} {
+proc row {type w l segments ybase {order {}}} {
     global x0 serial
     set pitch [expr {$l + 0.38}]
 
@@ -76,6 +78,10 @@ proc row {type w l segments ybase} {
         lassign $segment nf columns gates
         foreach net $columns { if {$net ni $sdnets} { lappend sdnets $net } }
         foreach net $gates { if {$net ni $gatenets} { lappend gatenets $net } }
+    }
+    if {[llength $order]} {
+        if {[lsort $order] ne [lsort $sdnets]} { error "row: order $order does not list $sdnets" }
+        set sdnets $order
     }
     set index 0
     foreach net $sdnets {
@@ -190,18 +196,20 @@ set y [row nmos 6.375 6 [list [interleave ABBAABBAABBA VSS \
 set y [row nmos 5 0.5 {{3 {SINKN OUTN SINKN OUTN} {VBNC VBNC VBNC}}
                        {3 {SINKP OUTP SINKP OUTP} {VBNC VBNC VBNC}}} $y]
 
-# CMFB switches, phase 2 to VCM and VBN, phase 1 to the outputs and CMC
+# CMFB switches, phase 2 to VCM and VBN, phase 1 to the outputs and CMC.
+# Their tracks mirror about CMC, so that CMC meets OUTP and OUTN alike.
+set cmfb_order {OUTP TOPP VCM BOTP CMC BOTN VBN TOPN OUTN}
 set y [row nmos 0.5 0.5 {{2 {VCM TOPP OUTP} {PHI2 PHI1}}
                          {2 {VBN BOTP CMC}  {PHI2 PHI1}}
                          {2 {VCM TOPN OUTN} {PHI2 PHI1}}
-                         {2 {VBN BOTN CMC}  {PHI2 PHI1}}} $y]
+                         {2 {VBN BOTN CMC}  {PHI2 PHI1}}} $y $cmfb_order]
 
 # ---- PMOS rows -------------------------------------------------------------
 set y [expr {$y + 2.0}]
 set y [row pmos 1 0.5 {{2 {VCM TOPP OUTP} {PHI2B PHI1B}}
                        {2 {VBN BOTP CMC}  {PHI2B PHI1B}}
                        {2 {VCM TOPN OUTN} {PHI2B PHI1B}}
-                       {2 {VBN BOTN CMC}  {PHI2B PHI1B}}} $y]
+                       {2 {VBN BOTN CMC}  {PHI2B PHI1B}}} $y $cmfb_order]
 
 set y [row pmos 10 0.5 {{3 {FOLDN OUTN FOLDN OUTN} {VBPC VBPC VBPC}}
                         {3 {FOLDP OUTP FOLDP OUTP} {VBPC VBPC VBPC}}} $y]
@@ -215,16 +223,20 @@ foreach order {ABBAABBA BAABBAAB ABBAABBA BAABBAAB} {
 
 # ---- capacitors -------------------------------------------------------------
 # Top plates leave on TopMetal1 to the left and bottom plates on Metal5 to
-# the right. Every terminal gets its own track height, and the two CMC
-# tracks lie between the OUTP and OUTN tracks, one beside each output.
+# the right. Every terminal gets its own track height, in an order that
+# mirrors about the two CMC tracks: BOTP TOPP OUTP CMC CMC OUTN TOPN BOTN.
+# With BOTP beside TOPN (19 fF), OUTN reached CMC through the CMFB
+# capacitors in phase 1 and the output common mode followed the pattern.
+# A top track stays 1 um inside its plate, so that its TopMetal1 strip
+# does not stand out of the plate's edge.
 set center [expr {$y + 8.0}]
 set x [expr {$x0 + 5.0}]
 set serial 0
 foreach {side top bottom topoffset bottomoffset} {
-    11.5 OUTP CMC  -4.0 -3.3
-    11.5 OUTN CMC  -1.9 -2.6
-    8.1  TOPP BOTP -1.2 -0.5
-    8.1  TOPN BOTN  0.2  0.9
+    11.5 OUTP CMC  -2.3 -1.6
+    11.5 OUTN CMC  -0.2 -0.9
+    8.1  TOPP BOTP -3.0 -3.7
+    8.1  TOPN BOTN  0.5  1.2
 } {
     set plate [expr {$side / 2.0 + 0.6}]
     set cx [expr {$x + $plate}]
