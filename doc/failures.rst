@@ -295,6 +295,22 @@ Operating point at ss_cold after the kick loads
    the summing nodes, equal on both sides, against the microamperes the
    sampling capacitors carry.
 
+KLU instead of the sparse solver
+   *Failure:* the whole modulator on the extracted first integrator
+   costs about 7.4 CPU-s a cycle in transfer against 4.8 on the
+   schematic, so the CPU budget moved further out of reach.
+   *Attempt:* ``.option klu`` added to the shared solver settings in a
+   copy of commit edb5fa3. Three transfer runs at ff_cold (vin -0.5, 0
+   and +0.5 V, 160 cycles, run side by side with the unchanged set on a
+   machine carrying 9 to 11 simulations) took 3806 CPU-s against 4340
+   (12 % less), with identical sinc2 means (-0.5024, 0, 0.50192). The
+   calibration run at tt with +0.35 V had not finished after 63 CPU-min,
+   while the unchanged set finished it in 72 CPU-min on the same loaded
+   machine (residual 3.79 mV, code 14).
+   *Result:* not taken. The gain is 12 % on transfer, the calibration
+   run was not finished, and no run at the other corners was made; the
+   CPU figures stay in signoff/pending as cpu_budget.
+
 Calibration bench takes 2.4 times the steps of the transfer bench
    *Failure:* the calibration bench took 769 accepted and 239 rejected
    time points a cycle against 322 and 24 for the same deck without the
