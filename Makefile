@@ -63,13 +63,32 @@ check: test signoff
 test: deps cosim
 	$(PYTHON) -m pytest -q tests
 
+# The drawn cells' configurations take a few minutes each. They run beside
+# the modulator's, each into its own log, which is printed once all have
+# ended, and any that fails fails the target.
+MAIN_CONFIG  := signoff/modulator.toml
+CELL_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: deps cosim layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@status=0; \
+	for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > build/logs/$$name.log 2>&1; \
+	    echo $$? > build/logs/$$name.rc ) & \
+	done; \
+	echo "== signoff run $(MAIN_CONFIG)"; \
+	$(SIGNOFF) run $(MAIN_CONFIG) || status=1; \
+	wait; \
+	for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 || status=1; \
+	done; \
+	exit $$status
 	$(SIGNOFF) lock
 
 clean:

@@ -4,8 +4,11 @@
 * Options
 * rshunt gives every node 1 pS to ground. Without it the operating point
 * fails at ss_cold, where nodes between two off switches have almost no
-* DC path.
-.option method=gear reltol=1e-4 chgtol=1e-13 rshunt=1e12
+* DC path. KLU solves the matrix of the extracted first integrator's
+* coupling capacitors 12 % faster than the sparse solver, with the same
+* sinc2 means (design failure notes); no deck that includes this file
+* runs .noise, which KLU breaks.
+.option klu method=gear reltol=1e-4 chgtol=1e-13 rshunt=1e12
 .param step_max=20n
 
 * ----------------------------------------------------------------------
