@@ -307,9 +307,14 @@ KLU instead of the sparse solver
    calibration run at tt with +0.35 V had not finished after 63 CPU-min,
    while the unchanged set finished it in 72 CPU-min on the same loaded
    machine (residual 3.79 mV, code 14).
-   *Result:* not taken. The gain is 12 % on transfer, the calibration
-   run was not finished, and no run at the other corners was made; the
-   CPU figures stay in signoff/pending as cpu_budget.
+   *Result:* taken after the whole set finished on commit f67a53c:
+   calibration at all four corners at +0.35 V (residuals 3.79, 3.79,
+   1.89 and 0 mV at tt, ss_hot, ss_cold and ff_cold, code 14 each) and
+   at tt at -0.35 and 0 V (3.79 and 26.5 mV, the same as the sparse
+   solver), 3718 CPU-s a calibration run at tt against 4324; transfer at
+   ss_cold +0.5 V (error 0.0014, 1364 CPU-s); start-up at tt (9.38 us,
+   289 CPU-s, no gain there). The CPU figures stay in signoff/pending as
+   cpu_budget.
 
 Calibration bench takes 2.4 times the steps of the transfer bench
    *Failure:* the calibration bench took 769 accepted and 239 rejected

@@ -41,45 +41,53 @@ The first integrator (ota1, int1_sc and ofs_array) is drawn in Magic and
 every bench that holds it simulates its extracted netlist (capacitance
 only). Every other block is simulated from its schematic with the kit's
 junction-area defaults and estimated wire loads. No model exists yet.
-The figures below come from single `signoff sim` runs of each bench at each corner on the stated netlist (the CI run of 6bfd04b met transfer, calibration, the OTA A rows, int1_settling and the mismatch rows on the extracted first integrator, but lost the startup run at tt and the ofs_sweep runs at tt and ss_cold to a time step too small, so it did not pass).
 
-| row | limit | tt | worst corner | netlist | bench |
+The figures below come from single `signoff sim` runs of each bench at
+each corner on commits edb5fa3 to f67a53c of 2026-12-23 (the drivers and
+layouts as they are now, apart from OTA A's last track order where the
+column says so), and from the part of a CI run of 43aa0e7 that finished
+before the run was stopped. No whole CI run of these commits finished
+in this session: the last whole CI run, of 6bfd04b, failed on the
+startup and ofs_sweep benches, which now finish at every corner.
+
+| row | limit | tt | worst corner | netlist | run |
 |---|---|---|---|---|---|
-| transfer, sinc2 mean of 128 cycles | error at most 0.02 | 0.5000 at 0.5 V, 0.0000 at 0 V | 0.3697 at 0.37 V (ss_hot, ss_cold), 0.2995 at 0.3 V (ff_cold) | schematic | transfer |
-| calibration residual at +0.35 V | at most 75 mV | 5.7 mV (code 14) | not run at the other corners outside CI | schematic | calibration |
-| ota1_gain, over +-0.8 V output | at least 60 dB | 85.9 dB | 82.6 dB (ss_hot) | layout | ota1_dc |
-| ota1_phase_margin | at least 60 deg | 70.5 deg | 68.9 deg (ff_cold) | layout | ota1_loop |
-| ota1_cm_phase_margin | at least 45 deg | 84.1 deg | 83.3 deg (ss_hot) | layout | ota1_loop |
-| int1_settling | at most 160 ns | 82.6 ns | 137.8 ns (ss_hot) | layout | int1_step |
-| startup | at most 12.5 us | 9.38 us | 10.16 us (ss_hot) | schematic | startup |
-| power | at most 3.5 mW | 1.21 mW | (tt only) | schematic | power |
-| ofs_step_min and ofs_step_max | 47.7 to 58.3 mV | 53.45 to 54.16 mV | 53.31 to 54.37 mV | layout | ofs_sweep |
-| over_supply | at most 0.1 V | 0.089 V | 0.225 V (ss_cold), missed | layout | stress |
-| comparator_decision | at most 20 ns | 4.66 ns | 8.03 ns (ss_hot) | schematic | comparator |
-| ls_up_delay | at most 20 ns | 4.04 ns | 7.57 ns (ss_hot) | schematic | ls_up |
+| transfer, sinc2 mean of 128 cycles | error at most 0.02 (0.01 at tt) | 0.0014 at +-0.5 V, 0 at 0 V | 0.0024 at -0.5 V (ff_cold) | layout | CI of 43aa0e7 (tt, ss_hot -0.5 V); edb5fa3 (ff_cold); f67a53c (ss_cold +0.5 V, 0.0014) |
+| calibration residual at +0.35 V | at most 75 mV | 3.79 mV (code 14) | 3.79 mV (ss_hot, code 14) | layout | f67a53c (every corner; tt also at -0.35 V, 3.79 mV, code 1, and 0 V, 26.5 mV, code 7) |
+| ota1_gain, over +-0.8 V output | at least 60 dB | 85.9 dB | 82.6 dB (ss_hot) | layout | signoff run of ota1.toml, 43aa0e7 |
+| ota1_phase_margin | at least 60 deg | 70.8 deg | 69.2 deg (ff_cold) | layout | f67a53c |
+| ota1_cm_phase_margin | at least 45 deg | 84.3 deg | 83.5 deg (ss_hot) | layout | f67a53c |
+| int1_settling | at most 160 ns | 83.3 ns | 138.2 ns (ss_hot) | layout | f67a53c |
+| startup | at most 12.5 us | 9.38 us | 9.77 us (ff_cold) | layout | f67a53c (tt); edb5fa3 (other corners) |
+| power | at most 3.5 mW | 1.21 mW | (tt only) | layout | edb5fa3 |
+| ofs_step_min and ofs_step_max | 47.7 to 58.3 mV | 53.46 to 54.15 mV | 53.31 to 54.38 mV (ss_cold, ff_cold) | layout | f67a53c (tt, ss_cold); edb5fa3 with the former DAC gating (ss_hot, ff_cold) |
+| over_supply | at most 0.1 V | 0.082 V | 0.099 V (ff_cold) | layout | edb5fa3 |
+| comparator_decision | at most 20 ns | 4.39 ns | 7.66 ns (ss_hot) | schematic | edb5fa3 |
 
 The drawn cells pass their own sign-off (DRC, LVS and one row each) in
-the same CI run. Their areas are given below.
+`signoff run` of their configurations on 43aa0e7 and f67a53c. Their
+areas are given below.
 
 | cell | area | own row |
 |---|---|---|
-| ota1 | 191.3 x 203.8 um (38,985 um^2) | DC gain over +-0.8 V output, 82.6 dB worst (ss_hot) |
-| int1_sc | 78,241 um^2 | charge gain Cs/Ci, 0.2517 to 0.2520 |
-| ofs_array | 58,982 um^2 | array step against an ideal virtual ground |
+| ota1 | 38,985 um^2 | DC gain over +-0.8 V output, 82.6 dB worst (ss_hot) |
+| int1_sc | 78,732 um^2 | charge gain Cs/Ci, 0.2517 to 0.2520 |
+| ofs_array | 59,946 um^2 | array step against an ideal virtual ground, 53.46 mV and up |
 
 The mismatch rows run a few samples at tt in CI. `make mismatch` ran 40
-samples of each block bench at tt, and every sample met its row
-(doc/mismatch.rst): OTA A offset sigma 0.46 mV, OTA B 1.98 mV,
-comparator 6.8 mV, int1 settling 83.5 ns worst. `make crossings` ran each
-block's shortest bench at six crossings of the operating ranges, and
-every row was met (doc/crossings.rst).
+samples of each block bench at tt on commit 27d11bb, before the DAC
+gating, the shield tracks and OTA A's track order were changed, and every
+sample met its row (doc/mismatch.rst): OTA A offset sigma 0.46 mV, OTA B
+1.98 mV, comparator 6.8 mV, int1 settling 83.5 ns worst. It was not rerun
+on the present circuits. `make crossings` ran each block's shortest
+bench at six crossings of the operating ranges on 43aa0e7, and every row
+was met (doc/crossings.rst).
 
 Every part not built yet (the model, the logic's reset test, bench and
 flow, the spectrum scripts, the datasheet and two planted faults) and
 every figure not yet met are listed in signoff/pending, which CI prints.
-Two figures are unmet: the largest terminal voltage beyond the supply at
-ss_cold (over_supply, 0.225 V against 0.1 V) and the CPU budget of the
-whole-modulator benches (cpu_budget).
+One figure is unmet: the CPU budget of the whole-modulator benches
+(cpu_budget).
 
 ## 3 Use
 
@@ -119,31 +127,32 @@ which CI prints with a reason for each row.
 ## 5 Simulation time
 
 The whole-modulator benches dominate the run time. They take their solver
-settings from benches/solver.inc: gear integration, reltol 1e-4, a
-20 ns maximum step, a charge floor of 0.1 pC, 1 TOhm from every node to
-ground for the operating point at ss_cold, and pacing breakpoints after
-each clock edge. Every faster set tried stopped with a time step too
-small in at least one full-length transfer run (doc/failures.rst). The
-figures below are single-threaded `signoff sim` runs on the schematic,
-timed with /usr/bin/time on a shared machine whose load average was near
-11 on 8 cores, so they read high.
+settings from benches/solver.inc: gear integration, the KLU solver,
+reltol 1e-4, a 20 ns maximum step (5 ns in the start-up deck), a charge
+floor of 0.1 pC, 1 TOhm from every node to ground for the operating point
+at ss_cold, and pacing breakpoints after each clock edge. Every faster
+set tried stopped with a time step too small in at least one full-length
+transfer run (doc/failures.rst). The figures below are single-threaded
+`signoff sim` runs on the extracted first integrator of 2026-12-23,
+timed with /usr/bin/time on a shared 8-core machine that carried 7 to 11
+simulations at once, so they read high.
 
 | bench | cycles | CPU-s of one run | CPU-s a cycle | budget a cycle |
 |---|---|---|---|---|
-| transfer | 160 | 764 to 850 | 4.8 to 5.3 | 2.5 |
-| calibration | 272 | 2521 at tt | 9.3 | 3 |
-| startup | 33 | 161 to 173 (661 over the corners) | 4.9 to 5.2 | |
-| power | 48 | 302 | 6.3 | |
-| stress | 6 | 33 to 47 | | |
-| ofs_sweep | 36, one run | 84 to 124 (extracted) | 2.3 to 3.4 | |
-| int1_step | 8 | 138 to 162 (extracted) | | |
-| comparator | 3 passes | 50 to 53 | | |
+| transfer, ff_cold | 160 | 1447 (sparse), 1269 (KLU) | 9.0, 7.9 | 2.5 |
+| calibration, tt | 272 | 4324 (sparse), 3718 (KLU) | 15.9, 13.7 | 3 |
+| startup | 33 | 277 (tt, sparse), 289 (tt, KLU), 300 to 330 (other corners) | 8.4 to 10 | |
+| power | 48 | 477 | 9.9 | |
+| stress | 6 | 53 to 63 | | |
+| ofs_sweep | 36, one run | 268 to 285 | 7.4 to 7.9 | |
+| int1_step | 8 | about 200 | | |
+| comparator | 3 passes | about 63 | | |
 
-The calibration bench takes about 1.8 times the transfer bench's time a
-cycle. Its extra time steps come from the presence of any event-driven
-instance, even one bridge on a static line, so no change of the bench's
-digital coupling reduced them. The missed budgets are listed in
-signoff/pending as cpu_budget.
+In the CI run of 43aa0e7, stopped after 73 minutes, each transfer run
+took about 30 minutes and each calibration run more than 60 minutes on 8
+cores with 8 runs at a time; the CI run of 6bfd04b took 686 CPU-minutes
+and 105 minutes in all. The missed budgets are listed in signoff/pending
+as cpu_budget.
 
 ## 6 Files
 
