@@ -72,7 +72,7 @@ CELL_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
 signoff: deps cosim layout
 	@echo "== signoff/pending"
 	@cat signoff/pending
-	@mkdir -p build/logs
+	@mkdir -p build/logs && rm -f build/logs/*.log build/logs/*.rc
 	@status=0; \
 	for config in $(CELL_CONFIGS); do \
 	  name=$$(basename $$config .toml); \

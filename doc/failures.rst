@@ -310,8 +310,8 @@ KLU instead of the sparse solver
    *Result:* taken after the whole set finished on commit f67a53c:
    calibration at all four corners at +0.35 V (residuals 3.79, 3.79,
    1.89 and 0 mV at tt, ss_hot, ss_cold and ff_cold, code 14 each) and
-   at tt at -0.35 and 0 V (3.79 and 26.5 mV, the same as the sparse
-   solver), 3718 CPU-s a calibration run at tt against 4324; transfer at
+   at tt at -0.35 and 0 V (3.79 and 26.5 mV; these two points were not
+   rerun with the sparse solver on this commit), 3718 CPU-s a calibration run at tt against 4324; transfer at
    ss_cold +0.5 V (error 0.0014, 1364 CPU-s); start-up at tt (9.38 us,
    289 CPU-s, no gain there). The CPU figures stay in signoff/pending as
    cpu_budget.
@@ -607,6 +607,7 @@ Output common mode following the bit pattern on the drawn OTA A
    41.3 fF, counting the capacitor terminals that join it in phase 1.
    The ripple fell to 8.5 mV after the first step (CMC column between
    the outputs) and to 0.9 mV after the second (start-up at tt with only
-   ota1 extracted). Moving a top-plate track to 0.25 um from its plate's
-   edge on the way gave two TopMetal1 width errors in the DRC, and the
-   tracks were shifted 0.3 um to keep 1 um inside the plates.
+   ota1 extracted). On the way, one top-plate track put its TopMetal1
+   strip 0.25 um beyond its plate's edge, which gave two TopMetal1 width
+   errors in the DRC; the tracks were shifted 0.3 um to keep each strip
+   inside its plate.
