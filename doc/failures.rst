@@ -275,9 +275,10 @@ Looser solver settings stop at ff_cold
    *Cause:* not found. The stop moves with any change of options or
    circuit, so a short run that passes proves nothing, and a set is
    taken only on full-length runs.
-   *Fix:* the whole-modulator decks keep reltol = 1e-4, the default
-   trtol, a 20 ns maximum step and the pacing breakpoints. The cost a
-   cycle stays above the plan's budget (signoff/pending).
+   *Fix:* the whole-modulator decks kept reltol = 1e-4, the default
+   trtol, a 20 ns maximum step and the pacing breakpoints, until reltol
+   1e-3 finished every run tried on the mended circuit (entry below).
+   The cost a cycle stays above the plan's budget (signoff/pending).
 
 Operating point at ss_cold after the kick loads
    *Failure:* with the kick-load capacitors in the comparator and
@@ -316,6 +317,98 @@ KLU instead of the sparse solver
    289 CPU-s, no gain there). The CPU figures stay in signoff/pending as
    cpu_budget.
 
+Reltol 1e-3 on the mended circuit
+   *Failure:* the landing CI run of 7c01edf did not finish within its
+   120 minutes. Its transfer runs took about 9 CPU-s a cycle and its
+   calibration runs about 16.
+   *Attempt:* reltol 1e-3 in benches/solver.inc, everything else as
+   before (gear, KLU, chgtol 1e-13, rshunt 1e12, 20 ns maximum step, the
+   pacing sources), on the decks of 7c01edf with the extracted first
+   integrator. The same set had stopped at 54.11 us at ff_cold on the
+   schematic before the gate lines were held within the supply (entry
+   above); on the present circuit it finished every run tried. Full
+   transfer runs of 160 cycles, six to ten runs at a time on 8 cores:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - vin (V)
+        - CPU-s
+        - CPU-s a cycle
+        - sinc2 mean
+        - Against reltol 1e-4
+      * - ff_cold
+        - 0.3
+        - 738
+        - 4.6
+        - 0.300962
+        - same DOUT bit in all 160 cycles (1468 CPU-s at 1e-4)
+      * - ff_cold
+        - -0.5
+        - 671
+        - 4.2
+        - -0.502404
+        - same mean as the KLU entry above
+      * - ff_cold
+        - 0.5
+        - 692
+        - 4.3
+        - 0.501923
+        - same mean as the KLU entry above
+      * - tt
+        - -0.5
+        - 693
+        - 4.3
+        - -0.501442
+        - same DOUT bit in all 160 cycles (CI run of 43aa0e7)
+      * - tt
+        - 0.5
+        - 711
+        - 4.4
+        - 0.501442
+        - same mean; 4 of 160 bits differ (CI run of 43aa0e7)
+      * - ss_hot
+        - -0.5
+        - 688
+        - 4.3
+        - -0.501442
+        - same DOUT bit in all 160 cycles (CI run of 43aa0e7)
+      * - ss_hot
+        - 0.5
+        - 683
+        - 4.3
+        - 0.500962
+        - not run at 1e-4 on this circuit
+      * - ss_cold
+        - -0.5
+        - 672
+        - 4.2
+        - -0.501923
+        - not run at 1e-4 on this circuit
+      * - ss_cold
+        - 0.5
+        - 667
+        - 4.2
+        - 0.501442
+        - same mean as the KLU entry above
+
+   Tried beside it at ff_cold, vin 0.3 V: reltol 3e-4 (1028 CPU-s, same
+   bits); reltol 1e-3 with abstol 1e-10 and vntol 1e-5 (663 CPU-s, 4 %
+   fewer iterations, same mean but 38 bits different, not taken);
+   reltol 1e-3 with half as many pacing breakpoints (3 ns apart), which
+   stopped with a time step too small at 4.89 us; reltol 1e-3 without
+   the pacing sources, which stopped at 1.77 us; reltol 1e-4 without
+   them, which stopped at 32.2 us. The pacing sources therefore stay.
+   Start-up at reltol 1e-3 (signoff sim, four corners): 9.38, 9.38,
+   9.38 and 8.98 us at tt, ss_hot, ss_cold and ff_cold.
+   *Result:* taken. Transfer costs 4.2 to 4.6 CPU-s a cycle against the
+   2.5 aimed at; at reltol 1e-3 the pacing breakpoints alone force about
+   150 of the 330 time points a cycle, and matrix loads of the 505 PSP
+   devices take 85 % of the time. The stress bench keeps reltol 1e-4,
+   since its peaks are judged to a few mV of a limit and its six cycles
+   cost little.
+
 Calibration bench takes 2.4 times the steps of the transfer bench
    *Failure:* the calibration bench took 769 accepted and 239 rejected
    time points a cycle against 322 and 24 for the same deck without the
@@ -333,6 +426,22 @@ Calibration bench takes 2.4 times the steps of the transfer bench
    *Fix:* none found in the bench. Slower bridge edges, fewer bridged
    signals or a later drive of the code cannot help, because a bridge
    that never toggles costs the same.
+   *Measured again* on 7c01edf at reltol 1e-3 (tt, vin 0.35 V, 12
+   cycles): the transfer deck took 3887 accepted and 561 rejected time
+   points; the same deck with one adc_bridge on the static VDDL line, or
+   on ground, and nothing else digital took 6421 and 1758 in both cases.
+   The extra points sit in the paced windows where the circuit switches
+   (median step there 0.16 ns without the bridge, 0.07 ns with it).
+   Parts of ngspice's dctran.c and the adc_bridge, dac_bridge and
+   d_cosim code models (public versions, not necessarily those of
+   ngspice 45) were read, and no cause was found in them. The full calibration
+   runs at reltol 1e-3 (+0.35 V, 272 cycles, two at a time beside six
+   transfer runs) took 1989 CPU-s at tt (7.3 CPU-s a cycle, 552 accepted
+   points a cycle against 327 in transfer; residual 0 mV, code 14,
+   untrimmed 360.3 mV) and 2034 CPU-s at ff_cold (3.79 mV, code 14,
+   untrimmed 345.6 mV). The calibration bench stays at 1.7 times the
+   transfer bench's cost a cycle against the 1.2 aimed at
+   (signoff/pending, cpu_budget).
 
 Start-up bench over its CPU budget
    *Failure:* with the settings taken, the start-up bench cost 661 CPU-s

@@ -128,31 +128,26 @@ which CI prints with a reason for each row.
 
 The whole-modulator benches dominate the run time. They take their solver
 settings from benches/solver.inc: gear integration, the KLU solver,
-reltol 1e-4, a 20 ns maximum step (5 ns in the start-up deck), a charge
+reltol 1e-3, a 20 ns maximum step (5 ns in the start-up deck), a charge
 floor of 0.1 pC, 1 TOhm from every node to ground for the operating point
-at ss_cold, and pacing breakpoints after each clock edge. Every faster
-set tried stopped with a time step too small in at least one full-length
-transfer run (doc/failures.rst). The figures below are single-threaded
-`signoff sim` runs on the extracted first integrator of 2026-12-23,
-timed with /usr/bin/time on a shared 8-core machine that carried 7 to 11
-simulations at once, so they read high.
+at ss_cold, and pacing breakpoints after each clock edge; the stress
+bench keeps reltol 1e-4. Every set tried without the pacing breakpoints
+stopped with a time step too small (doc/failures.rst). The figures below
+are single-threaded runs on the extracted first integrator of 2026-12-23
+(commit 7c01edf with reltol 1e-3), timed with /usr/bin/time on a shared
+8-core machine that carried 2 to 10 simulations at once.
 
 | bench | cycles | CPU-s of one run | CPU-s a cycle | budget a cycle |
 |---|---|---|---|---|
-| transfer, ff_cold | 160 | 1447 (sparse), 1269 (KLU) | 9.0, 7.9 | 2.5 |
-| calibration, tt | 272 | 4324 (sparse), 3718 (KLU) | 15.9, 13.7 | 3 |
-| startup | 33 | 277 (tt, sparse), 289 (tt, KLU), 300 to 330 (other corners) | 8.4 to 10 | |
-| power | 48 | 477 | 9.9 | |
-| stress | 6 | 53 to 63 | | |
-| ofs_sweep | 36, one run | 268 to 285 | 7.4 to 7.9 | |
-| int1_step | 8 | about 200 | | |
-| comparator | 3 passes | about 63 | | |
+| transfer, nine runs at four corners | 160 | 667 to 738 | 4.2 to 4.6 | 2.5 |
+| calibration, tt and ff_cold at +0.35 V | 272 | 1989, 2034 | 7.3, 7.5 | 3 |
+| startup, tt | 33 | 134 | 4.1 | |
+| power, tt | 48 | 197 | 4.1 | |
+| ofs_sweep, tt (reltol 1e-4, its own settings) | 36, one run | 309 | 8.6 | |
 
-In the CI run of 43aa0e7, stopped after 73 minutes, each transfer run
-took about 30 minutes and each calibration run more than 60 minutes on 8
-cores with 8 runs at a time; the CI run of 6bfd04b took 686 CPU-minutes
-and 105 minutes in all. The missed budgets are listed in signoff/pending
-as cpu_budget.
+At reltol 1e-4 the CI run of 7c01edf did not finish within CI's 120
+minutes. The missed budgets are listed in signoff/pending as
+cpu_budget.
 
 ## 6 Files
 
