@@ -22,6 +22,12 @@
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/solver.inc
+* The calibration runs are the longest of CI. At reltol 1e-3 they take
+* half the CPU of 1e-4, all eight full runs tried finished (two single
+* runs and one CI run of commit eee8a8b), with the same six codes as at
+* 1e-4 and residuals within 3.8 mV of those at 1e-4, under the read-out's
+* 4.1 mV estimate error.
+.option reltol=1e-3
 
 * ----------------------------------------------------------------------
 * Bridge with offset, 1 kOhm a side, common mode vdd/2

@@ -2,17 +2,18 @@
 * ======================================================================
 
 * Options
-* reltol 1e-3 halves the time points of reltol 1e-4 on the present
-* circuit and gave the same DOUT bit for every cycle of full-length
-* transfer runs (design failure notes, run time of the whole-modulator
-* benches); a bench that judges a figure finer than that keeps a tighter
-* reltol after this include, with its reason. rshunt gives every node
-* 1 pS to ground. Without it the operating point fails at ss_cold, where
+* reltol 1e-4 is the tightest set that has finished every full-length
+* whole-modulator run on record. reltol 1e-3 halves the time points and
+* gave the same sinc2 means at every corner, but stopped with a time step
+* too small in one transfer run of 26 (Design failures and fixes, run
+* time of the whole-modulator benches), so only the calibration deck,
+* the longest, takes it after this include. rshunt gives every node 1 pS
+* to ground. Without it the operating point fails at ss_cold, where
 * nodes between two off switches have almost no DC path. KLU solves the
 * matrix of the extracted first integrator's coupling capacitors 12 %
 * faster than the sparse solver, with the same sinc2 means; no deck that
 * includes this file runs .noise, which KLU breaks.
-.option klu method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
+.option klu method=gear reltol=1e-4 chgtol=1e-13 rshunt=1e12
 .param step_max=20n
 
 * ----------------------------------------------------------------------

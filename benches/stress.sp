@@ -12,9 +12,6 @@
 .include $ROOT/spice/integrator2.spice
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/solver.inc
-* The peaks are judged to a few mV of the over-supply limit, and six
-* cycles cost little, so this bench keeps the tighter reltol.
-.option reltol=1e-4
 
 vbrp   brp   0  {vdd/2 + vin/2}
 rbrp   brp   inp 1k

@@ -275,10 +275,10 @@ Looser solver settings stop at ff_cold
    *Cause:* not found. The stop moves with any change of options or
    circuit, so a short run that passes proves nothing, and a set is
    taken only on full-length runs.
-   *Fix:* the whole-modulator decks kept reltol = 1e-4, the default
-   trtol, a 20 ns maximum step and the pacing breakpoints, until reltol
-   1e-3 finished every run tried on the mended circuit (entry below).
-   The cost a cycle stays above the plan's budget (signoff/pending).
+   *Fix:* the whole-modulator decks keep reltol = 1e-4, the default
+   trtol, a 20 ns maximum step and the pacing breakpoints; only the
+   calibration deck takes reltol 1e-3 (entry below). The cost a cycle
+   stays above the plan's budget (signoff/pending).
 
 Operating point at ss_cold after the kick loads
    *Failure:* with the kick-load capacitors in the comparator and
@@ -319,14 +319,14 @@ KLU instead of the sparse solver
 
 Reltol 1e-3 on the mended circuit
    *Failure:* the landing CI run of 7c01edf did not finish within its
-   120 minutes. Its transfer runs took about 9 CPU-s a cycle and its
-   calibration runs about 16.
+   120 minutes. Single runs of the same commit took about 9 CPU-s a
+   cycle in transfer and 14 to 16 in calibration.
    *Attempt:* reltol 1e-3 in benches/solver.inc, everything else as
    before (gear, KLU, chgtol 1e-13, rshunt 1e12, 20 ns maximum step, the
    pacing sources), on the decks of 7c01edf with the extracted first
    integrator. The same set had stopped at 54.11 us at ff_cold on the
    schematic before the gate lines were held within the supply (entry
-   above); on the present circuit it finished every run tried. Full
+   above); on the present circuit it finished every single run tried. Full
    transfer runs of 160 cycles, six to ten runs at a time on 8 cores:
 
    .. list-table::
@@ -402,12 +402,27 @@ Reltol 1e-3 on the mended circuit
    them, which stopped at 32.2 us. The pacing sources therefore stay.
    Start-up at reltol 1e-3 (signoff sim, four corners): 9.38, 9.38,
    9.38 and 8.98 us at tt, ss_hot, ss_cold and ff_cold.
-   *Result:* taken. Transfer costs 4.2 to 4.6 CPU-s a cycle against the
-   2.5 aimed at; at reltol 1e-3 the pacing breakpoints alone force about
-   150 of the 330 time points a cycle, and matrix loads of the 505 PSP
-   devices take 85 % of the time. The stress bench keeps reltol 1e-4,
-   since its peaks are judged to a few mV of a limit and its six cycles
-   cost little.
+   *Result:* taken for every whole-modulator deck in commit eee8a8b,
+   whose CI run on a clean clone took 57 minutes and 441 CPU-minutes
+   against more than 120 minutes before. In that run one transfer run
+   of 15, the second mismatch sample at tt with vin 0, stopped with a
+   time step too small at 26.77 us (node vrefp named), and the spec
+   check failed. The same deck cut to 72 cycles, run again: reltol 1e-3
+   with a 20 ns maximum step stopped at the same instant; with 5 ns it
+   stopped at 5.29 us; with 7 ns or 10 ns, and reltol 3e-4 or 5e-4 with
+   20 ns, it finished. A smaller maximum step is therefore no cure, and
+   the stop stays a matter of chance at reltol 1e-3: one stop in 26
+   transfer runs, none in eight calibration, eight start-up and two
+   power runs. At reltol 1e-3 the pacing breakpoints alone force about
+   150 of the 330 time points a transfer cycle, and matrix loads of the
+   505 PSP devices take 85 % of the time.
+   *Fix:* benches/solver.inc returns to reltol 1e-4, which has finished
+   every full-length run on record, and only the calibration deck, whose
+   runs are the longest of CI, takes reltol 1e-3 after the include. Its
+   eight runs at 1e-3 gave the same codes as at 1e-4, with residuals
+   within 3.8 mV of those at 1e-4. The stress bench, briefly held at
+   1e-4 by its own option while the include was at 1e-3, needs no option
+   of its own again.
 
 Calibration bench takes 2.4 times the steps of the transfer bench
    *Failure:* the calibration bench took 769 accepted and 239 rejected

@@ -128,25 +128,31 @@ which CI prints with a reason for each row.
 
 The whole-modulator benches dominate the run time. They take their solver
 settings from benches/solver.inc: gear integration, the KLU solver,
-reltol 1e-3, a 20 ns maximum step (5 ns in the start-up deck), a charge
+reltol 1e-4, a 20 ns maximum step (5 ns in the start-up deck), a charge
 floor of 0.1 pC, 1 TOhm from every node to ground for the operating point
-at ss_cold, and pacing breakpoints after each clock edge; the stress
-bench keeps reltol 1e-4. Every set tried without the pacing breakpoints
-stopped with a time step too small (doc/failures.rst). The figures below
-are single-threaded runs on the extracted first integrator of 2026-12-23
-(commit 7c01edf with reltol 1e-3), timed with /usr/bin/time on a shared
+at ss_cold, and pacing breakpoints after each clock edge. The calibration
+deck, whose runs are the longest, takes reltol 1e-3 after the include.
+Every set tried without the pacing breakpoints stopped with a time step
+too small, and reltol 1e-3 stopped once in 26 transfer runs
+(doc/failures.rst). The figures below are single-threaded runs on the
+extracted first integrator of 2026-12-23 (commit 7c01edf, with reltol
+1e-3 where the column says so), timed with /usr/bin/time on a shared
 8-core machine that carried 2 to 10 simulations at once.
 
 | bench | cycles | CPU-s of one run | CPU-s a cycle | budget a cycle |
 |---|---|---|---|---|
-| transfer, nine runs at four corners | 160 | 667 to 738 | 4.2 to 4.6 | 2.5 |
-| calibration, tt and ff_cold at +0.35 V | 272 | 1989, 2034 | 7.3, 7.5 | 3 |
-| startup, tt | 33 | 134 | 4.1 | |
-| power, tt | 48 | 197 | 4.1 | |
+| transfer, ff_cold, vin 0.3 V, reltol 1e-4 | 160 | 1468 | 9.2 | 2.5 |
+| transfer, nine runs at four corners, reltol 1e-3 (not taken) | 160 | 667 to 738 | 4.2 to 4.6 | 2.5 |
+| calibration, tt and ff_cold at +0.35 V, reltol 1e-3 | 272 | 1989, 2034 | 7.3, 7.5 | 3 |
+| startup, tt, reltol 1e-3 | 33 | 134 | 4.1 | |
+| startup, tt, reltol 1e-4 | 33 | 289 | 8.8 | |
+| power, tt, reltol 1e-3 | 48 | 197 | 4.1 | |
 | ofs_sweep, tt (reltol 1e-4, its own settings) | 36, one run | 309 | 8.6 | |
 
-At reltol 1e-4 the CI run of 7c01edf did not finish within CI's 120
-minutes. The missed budgets are listed in signoff/pending as
+The CI run of eee8a8b on a clean clone, with every whole-modulator deck at
+reltol 1e-3, took 57 minutes and 441 CPU-minutes on 8 cores and failed on
+the one stopped transfer run; the CI run of 7c01edf, every deck at 1e-4,
+did not finish within 120 minutes. The missed budgets are listed in signoff/pending as
 cpu_budget.
 
 ## 6 Files
