@@ -7,7 +7,8 @@
 * gave the same sinc2 means at every corner, but stopped with a time step
 * too small in one transfer run of 26 (Design failures and fixes, run
 * time of the whole-modulator benches), so only the calibration deck,
-* the longest, takes it after this include. rshunt gives every node 1 pS
+* the longest, and the start-up deck, which stopped at 1e-4 with KLU at
+* ff_cold, take it after this include. rshunt gives every node 1 pS
 * to ground. Without it the operating point fails at ss_cold, where
 * nodes between two off switches have almost no DC path. KLU solves the
 * matrix of the extracted first integrator's coupling capacitors 12 %

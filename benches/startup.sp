@@ -48,6 +48,11 @@ xdut   vdd 0 vddl inp inn vrefp vcm vrefn ibias clk rst_n ofs_en c3 c2 c1 c0 dou
 cdout  dout  0  0.5p
 
 .include $ROOT/benches/solver.inc
+* At reltol 1e-4 with KLU the run at ff_cold stopped with a time step
+* too small at 0.33 us, in the supply ramp (CI run of b1a162b); at reltol
+* 1e-3 all eight runs tried finished (four corners each in a signoff sim
+* and in the CI run of eee8a8b), with figures of 8.98 to 9.38 us.
+.option reltol=1e-3
 
 * The run ends at 13 us, after falling edge 33. A line counts as settled
 * once it stays within its band through the last two samples, so a
