@@ -277,7 +277,7 @@ Looser solver settings stop at ff_cold
    taken only on full-length runs.
    *Fix:* the whole-modulator decks keep reltol = 1e-4, the default
    trtol, a 20 ns maximum step and the pacing breakpoints; only the
-   calibration deck takes reltol 1e-3 (entry below). The cost a cycle
+   calibration and start-up decks take reltol 1e-3 (entries below). The cost a cycle
    stays above the plan's budget (signoff/pending).
 
 Operating point at ss_cold after the kick loads
@@ -423,6 +423,19 @@ Reltol 1e-3 on the mended circuit
    within 3.8 mV of those at 1e-4. The stress bench, briefly held at
    1e-4 by its own option while the include was at 1e-3, needs no option
    of its own again.
+
+Start-up run stopped in the supply ramp at ff_cold
+   *Failure:* in the CI run of b1a162b the start-up run at ff_cold
+   (reltol 1e-4, KLU, 5 ns maximum step) stopped with a time step too
+   small at 0.33 us, during the supply ramp, naming vrefp. The last
+   start-up run at ff_cold before it, on edb5fa3, used the sparse solver
+   and finished; KLU came in after it and had been tried on start-up at
+   tt only.
+   *Fix:* the start-up deck takes reltol 1e-3 after the include, as the
+   calibration deck does. At 1e-3 all eight start-up runs tried finished
+   (four corners in a signoff sim of 7c01edf's decks and four in the CI
+   run of eee8a8b), at 8.98 to 9.38 us and 134 CPU-s at tt against 289
+   at 1e-4. The cause of the stop was not looked for.
 
 Calibration bench takes 2.4 times the steps of the transfer bench
    *Failure:* the calibration bench took 769 accepted and 239 rejected

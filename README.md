@@ -42,37 +42,38 @@ every bench that holds it simulates its extracted netlist (capacitance
 only). Every other block is simulated from its schematic with the kit's
 junction-area defaults and estimated wire loads. No model exists yet.
 
-The figures below come from single `signoff sim` runs of each bench at
-each corner on commits edb5fa3 to f67a53c of 2026-12-23 (the drivers and
-layouts as they are now, apart from OTA A's last track order where the
-column says so), and from the part of a CI run of 43aa0e7 that finished
-before the run was stopped. No whole CI run of these commits finished
-in this session: the last whole CI run, of 6bfd04b, failed on the
-startup and ofs_sweep benches, which now finish at every corner.
+The figures below come from the CI run of b1a162b on a clean clone
+(`.ci/run`, 2026-12-24), in which the drawn first integrator was
+simulated from its extracted netlist and every other block from its
+schematic; start-up comes from the CI run of b002cbe, which differs from
+b1a162b only in the start-up deck's reltol (see section 5).
 
 | row | limit | tt | worst corner | netlist | run |
 |---|---|---|---|---|---|
-| transfer, sinc2 mean of 128 cycles | error at most 0.02 (0.01 at tt) | 0.0014 at +-0.5 V, 0 at 0 V | 0.0024 at -0.5 V (ff_cold) | layout | CI of 43aa0e7 (tt, ss_hot -0.5 V); edb5fa3 (ff_cold); f67a53c (ss_cold +0.5 V, 0.0014) |
-| calibration residual at +0.35 V | at most 75 mV | 3.79 mV (code 14) | 3.79 mV (ss_hot, code 14) | layout | f67a53c (every corner; tt also at -0.35 V, 3.79 mV, code 1, and 0 V, 26.5 mV, code 7) |
-| ota1_gain, over +-0.8 V output | at least 60 dB | 85.9 dB | 82.6 dB (ss_hot) | layout | signoff run of ota1.toml, 43aa0e7 |
-| ota1_phase_margin | at least 60 deg | 70.8 deg | 69.2 deg (ff_cold) | layout | f67a53c |
-| ota1_cm_phase_margin | at least 45 deg | 84.3 deg | 83.5 deg (ss_hot) | layout | f67a53c |
-| int1_settling | at most 160 ns | 83.3 ns | 138.2 ns (ss_hot) | layout | f67a53c |
-| startup | at most 12.5 us | 9.38 us | 9.77 us (ff_cold) | layout | f67a53c (tt); edb5fa3 (other corners) |
-| power | at most 3.5 mW | 1.21 mW | (tt only) | layout | edb5fa3 |
-| ofs_step_min and ofs_step_max | 47.7 to 58.3 mV | 53.46 to 54.15 mV | 53.31 to 54.38 mV (ss_cold, ff_cold) | layout | f67a53c (tt, ss_cold); edb5fa3 with the former DAC gating (ss_hot, ff_cold) |
-| over_supply | at most 0.1 V | 0.082 V | 0.099 V (ff_cold) | layout | edb5fa3 |
-| comparator_decision | at most 20 ns | 4.39 ns | 7.66 ns (ss_hot) | schematic | edb5fa3 |
+| transfer, sinc2 mean of 128 cycles | error at most 0.02 (0.01 at tt) | 0.0014 at +-0.5 V, 0 at 0 V | 0.0024 at -0.5 V (ff_cold) | extracted integrator | CI of b1a162b |
+| transfer_mismatch, 3 samples at 0 V | at most 0.01 | 0.0010 to 0.0024 | | extracted integrator | CI of b1a162b |
+| calibration residual at +0.35 V | at most 75 mV | 0 mV (code 14) | 3.79 mV (ss_cold, ff_cold, code 14) | extracted integrator | CI of b1a162b (tt also at -0.35 V, 5.68 mV, code 1, and 0 V, 26.5 mV, code 7) |
+| ota1_gain, over +-0.8 V output | at least 60 dB | 85.9 dB | 82.6 dB (ss_hot) | extracted | CI of b1a162b |
+| ota1_phase_margin | at least 60 deg | 70.8 deg | 69.2 deg (ff_cold) | extracted | CI of b1a162b |
+| ota1_cm_phase_margin | at least 45 deg | 84.3 deg | 83.5 deg (ss_hot) | extracted | CI of b1a162b |
+| int1_settling | at most 160 ns | 83.3 ns | 138.2 ns (ss_hot) | extracted | CI of b1a162b |
+| startup | at most 12.5 us | 9.38 us | 9.38 us (ss_hot, ss_cold; 8.98 us at ff_cold) | extracted integrator | CI of b002cbe |
+| power | at most 3.5 mW | 1.21 mW | (tt only) | extracted integrator | CI of b1a162b |
+| ofs_step_min and ofs_step_max | 47.7 to 58.3 mV | 53.46 to 54.15 mV | 53.31 to 54.37 mV (ss_cold, ff_cold) | extracted | CI of b1a162b |
+| over_supply | at most 0.1 V | 0.082 V | 0.099 V (ff_cold) | extracted integrator | CI of b1a162b |
+| comparator_decision | at most 20 ns | 4.39 ns | 7.66 ns (ss_hot) | schematic | CI of b1a162b |
+| ota1_offset sigma, 8 samples | at most 1 mV | 0.40 mV | | extracted | CI of b1a162b |
+| comparator_offset sigma, 4 samples | at most 10 mV | 4.83 mV | | schematic | CI of b1a162b |
 
 The drawn cells pass their own sign-off (DRC, LVS and one row each) in
-`signoff run` of their configurations on 43aa0e7 and f67a53c. Their
+the CI run of b1a162b, with SIGNOFF PASS for each. Their
 areas are given below.
 
 | cell | area | own row |
 |---|---|---|
 | ota1 | 38,985 um^2 | DC gain over +-0.8 V output, 82.6 dB worst (ss_hot) |
 | int1_sc | 78,732 um^2 | charge gain Cs/Ci, 0.2517 to 0.2520 |
-| ofs_array | 59,946 um^2 | array step against an ideal virtual ground, 53.46 mV and up |
+| ofs_array | 59,946 um^2 | array step against an ideal virtual ground, 53.46 to 54.49 mV |
 
 The mismatch rows run a few samples at tt in CI. `make mismatch` ran 40
 samples of each block bench at tt on commit 27d11bb, before the DAC
@@ -131,12 +132,13 @@ settings from benches/solver.inc: gear integration, the KLU solver,
 reltol 1e-4, a 20 ns maximum step (5 ns in the start-up deck), a charge
 floor of 0.1 pC, 1 TOhm from every node to ground for the operating point
 at ss_cold, and pacing breakpoints after each clock edge. The calibration
-deck, whose runs are the longest, takes reltol 1e-3 after the include.
+deck, whose runs are the longest, and the start-up deck, which stopped in
+the supply ramp at ff_cold at 1e-4, take reltol 1e-3 after the include.
 Every set tried without the pacing breakpoints stopped with a time step
 too small, and reltol 1e-3 stopped once in 26 transfer runs
 (doc/failures.rst). The figures below are single-threaded runs on the
 extracted first integrator of 2026-12-23 (commit 7c01edf, with reltol
-1e-3 where the column says so), timed with /usr/bin/time on a shared
+reltol as the column says), timed with /usr/bin/time on a shared
 8-core machine that carried 2 to 10 simulations at once.
 
 | bench | cycles | CPU-s of one run | CPU-s a cycle | budget a cycle |
@@ -146,13 +148,16 @@ extracted first integrator of 2026-12-23 (commit 7c01edf, with reltol
 | calibration, tt and ff_cold at +0.35 V, reltol 1e-3 | 272 | 1989, 2034 | 7.3, 7.5 | 3 |
 | startup, tt, reltol 1e-3 | 33 | 134 | 4.1 | |
 | startup, tt, reltol 1e-4 | 33 | 289 | 8.8 | |
-| power, tt, reltol 1e-3 | 48 | 197 | 4.1 | |
+| power, tt, reltol 1e-3 (not taken) | 48 | 197 | 4.1 | |
+| power, tt, reltol 1e-4 (single run of edb5fa3) | 48 | 477 | 9.9 | |
 | ofs_sweep, tt (reltol 1e-4, its own settings) | 36, one run | 309 | 8.6 | |
 
 The CI run of eee8a8b on a clean clone, with every whole-modulator deck at
 reltol 1e-3, took 57 minutes and 441 CPU-minutes on 8 cores and failed on
-the one stopped transfer run; the CI run of 7c01edf, every deck at 1e-4,
-did not finish within 120 minutes. The missed budgets are listed in signoff/pending as
+one stopped transfer run. The CI run of b1a162b (only calibration at
+1e-3) took 73 minutes and 568 CPU-minutes and failed on the start-up run
+at ff_cold, stopped at 0.33 us. The CI run of b002cbe (calibration and start-up at 1e-3) had finished every start-up, calibration and transfer run but one after 68 minutes, with no stop; its end is given in the closing note of this stop. The CI run of 7c01edf,
+every deck at 1e-4, did not finish within 120 minutes. The missed budgets are listed in signoff/pending as
 cpu_budget.
 
 ## 6 Files
