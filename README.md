@@ -156,7 +156,7 @@ The CI run of eee8a8b on a clean clone, with every whole-modulator deck at
 reltol 1e-3, took 57 minutes and 441 CPU-minutes on 8 cores and failed on
 one stopped transfer run. The CI run of b1a162b (only calibration at
 1e-3) took 73 minutes and 568 CPU-minutes and failed on the start-up run
-at ff_cold, stopped at 0.33 us. The CI run of b002cbe (calibration and start-up at 1e-3) had finished every start-up, calibration and transfer run but one after 68 minutes, with no stop; its end is given in the closing note of this stop. The CI run of 7c01edf,
+at ff_cold, stopped at 0.33 us. The CI run of b002cbe (calibration and start-up at 1e-3) on a clean clone took 73 minutes and 574 CPU-minutes and ended SIGNOFF OPEN, with only the pending rows open, each cell configuration SIGNOFF PASS and LOCK PASS. The CI run of 7c01edf,
 every deck at 1e-4, did not finish within 120 minutes. The missed budgets are listed in signoff/pending as
 cpu_budget.
 
