@@ -23,8 +23,9 @@
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/solver.inc
 * The calibration runs are the longest of CI. At reltol 1e-3 they take
-* half the CPU of 1e-4, all eight full runs tried finished (two single
-* runs and one CI run of commit eee8a8b), with the same six codes as at
+* half the CPU of 1e-4, and all twenty full runs tried finished (two
+* single runs and six in each CI run of eee8a8b, b1a162b and b002cbe),
+* with the same six codes as at
 * 1e-4 and residuals within 3.8 mV of those at 1e-4, under the read-out's
 * 4.1 mV estimate error.
 .option reltol=1e-3

@@ -6,10 +6,9 @@
 * whole-modulator run on record. reltol 1e-3 halves the time points and
 * gave the same sinc2 means at every corner, but stopped with a time step
 * too small in one transfer run of 26 (Design failures and fixes, run
-* time of the whole-modulator benches), so only the calibration deck,
-* the longest, and the start-up deck, which stopped at 1e-4 with KLU at
-* ff_cold, take it after this include. rshunt gives every node 1 pS
-* to ground. Without it the operating point fails at ss_cold, where
+* time of the whole-modulator benches). A deck that takes 1e-3 sets it
+* after this include and gives its own reason there. rshunt gives every
+* node 1 pS to ground. Without it the operating point fails at ss_cold, where
 * nodes between two off switches have almost no DC path. KLU solves the
 * matrix of the extracted first integrator's coupling capacitors 12 %
 * faster than the sparse solver, with the same sinc2 means; no deck that

@@ -50,8 +50,8 @@ cdout  dout  0  0.5p
 .include $ROOT/benches/solver.inc
 * At reltol 1e-4 with KLU the run at ff_cold stopped with a time step
 * too small at 0.33 us, in the supply ramp (CI run of b1a162b); at reltol
-* 1e-3 all eight runs tried finished (four corners each in a signoff sim
-* and in the CI run of eee8a8b), with figures of 8.98 to 9.38 us.
+* 1e-3 all twelve runs tried finished (four corners each in a signoff
+* sim and in the CI runs of eee8a8b and b002cbe), at 8.98 to 9.38 us.
 .option reltol=1e-3
 
 * The run ends at 13 us, after falling edge 33. A line counts as settled
