@@ -675,6 +675,23 @@ Comparison in an ngspice control block
    redirection.
    *Fix:* comparisons in control blocks use gt and lt.
 
+Density rules in the flow's DRC
+   *Failure:* the flow's KLayout deck (sg13g2_minimal) gave 15 items on
+   the routed cal_ctrl, every one a global density or fill coverage rule
+   (Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2).
+   *Cause:* a 155 um block with no fill cannot meet density windows that
+   the chip's fill is there to meet.
+   *Fix:* ``make flow`` runs the deck with its density rules switched off
+   (densityRules=false) and counts every other item. The density rules
+   are not checked on this block.
+
+Fanout count stopped the timing session
+   *Failure:* sta::max_fanout_violation_count, and report_check_types
+   without -violators, stopped OpenROAD with signal 11 in a session with
+   one library loaded.
+   *Fix:* the slew, capacitance and fanout violators are counted from
+   report_check_types -violators.
+
 Drawn first integrator in the whole modulator
 =============================================
 
