@@ -21,7 +21,7 @@ all: cosim
 # ----------------------------------------------------------------------
 
 deps:
-	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy pytest
+	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q numpy scipy pytest
 
 # ----------------------------------------------------------------------
 # Whole modulator at typical on one bridge input
