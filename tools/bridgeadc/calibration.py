@@ -1,0 +1,62 @@
+# ============================================================================
+# calibration.py    Untrimmed offset, residual and final code
+# ============================================================================
+
+import numpy as np
+
+from bridgeadc import post
+from bridgeadc.bitstream import MeasurementError, falling_edges, sample_bits, sinc2_mean
+
+RST_N = "v(rst_n)"
+CODE  = ["v(code3)", "v(code2)", "v(code1)", "v(code0)"]
+
+# Cycle windows after reset, in falling edges of CLK
+LEAD_IN   = 32
+UNTRIMMED = 32
+SEARCH    = 144
+READOUT   = 64
+
+
+def measure(arguments):
+    columns = post.load_run(arguments.dir)
+    vddl = post.supply(columns, arguments.vddl)
+    time = columns[post.TIME]
+
+    if RST_N in columns:
+        rising = falling_edges(time, -columns[RST_N], -vddl / 2)
+        if rising.size == 0:
+            raise MeasurementError("RST_N never rises")
+        release = rising[-1]
+    else:
+        release = arguments.reset_release
+
+    edges = falling_edges(time, columns[post.CLK], vddl / 2)
+    edges = edges[edges >= release]
+    bits = sample_bits(time, columns[post.CLK], columns[post.DOUT], vddl, start_time=release)
+
+    readout_start = LEAD_IN + UNTRIMMED + SEARCH
+    untrimmed = post.window(bits, LEAD_IN, UNTRIMMED, "the untrimmed window")
+    readout = post.window(bits, readout_start, READOUT, "the read-out window")
+
+    post.print_figure("untrimmed_mv", sinc2_mean(untrimmed) * arguments.vref * 1e3)
+    post.print_figure("residual_mv", abs(sinc2_mean(readout)) * arguments.vref * 1e3)
+
+    # Final code, when the run saved the code lines
+    present = [name for name in CODE if name in columns]
+    if present and len(present) < len(CODE):
+        raise MeasurementError(f"code columns incomplete: found {', '.join(present)}")
+    if present:
+        end = edges[readout_start + READOUT - 1]
+        levels = [float(np.interp(end, time, columns[name])) for name in CODE]
+        if any(0.2 * vddl < level < 0.8 * vddl for level in levels):
+            raise MeasurementError(f"code lines at mid-level at t = {end:.6e} s: {levels}")
+        post.print_figure("final_code",
+                          sum(8 >> bit for bit, level in enumerate(levels) if level > vddl / 2))
+
+
+def main(argv=None):
+    parser = post.parser("calibration", "untrimmed offset, residual and final code")
+    parser.add_argument("--reset-release", type=float, default=0.0,
+                        help="reset release in s when bits.txt has no v(rst_n)")
+    arguments = post.parse(parser, argv)
+    return post.run("calibration", measure, arguments)
