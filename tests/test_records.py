@@ -15,9 +15,12 @@ from bridgeadc import MeasurementError  # noqa: E402
 from bridgeadc.records import (  # noqa: E402
     misses,
     read_figures,
+    read_list_tables,
     read_rows,
     read_seed,
+    read_values,
     sample_figures,
+    split_where,
     summary,
     worst_sample,
 )
@@ -121,3 +124,88 @@ def test_post_step_figures_are_read(tmp_path):
 def test_missing_sample_folder_fails(tmp_path):
     with pytest.raises(MeasurementError):
         sample_figures(tmp_path, "clockgen", "tt", 1)
+
+
+# ---- records read back -------------------------------------------------------
+
+RECORD = """Title
+=====
+
+The table follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Value
+   * - tt
+     - 1.5
+
+Text between.
+
+.. list-table::
+
+   * - ss_hot
+     - failed: no tone
+"""
+
+
+def test_list_tables_read():
+    assert read_list_tables(RECORD) == [[["Corner", "Value"], ["tt", "1.5"]],
+                                        [["ss_hot", "failed: no tone"]]]
+
+
+def test_list_table_cell_without_row_fails():
+    with pytest.raises(MeasurementError):
+        read_list_tables(".. list-table::\n\n     - 1.5\n")
+
+
+VALUES = """row,where,value,unit,netlist
+calibration,tt offset=0.35,0.0,mV,schematic
+calibration,ss_hot offset=0.35,1.89394,mV,schematic
+calibration,tt offset=0.35,0.0,mV,schematic
+transfer_mismatch,tt vin=0.0 sample 2,0.000961538,,schematic
+"""
+
+
+def test_values_read_once_each(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    rows = read_values(path)
+    assert [(row["row"], row["where"], row["value"]) for row in rows] == [
+        ("calibration", "tt offset=0.35", 0.0),
+        ("calibration", "ss_hot offset=0.35", 1.89394),
+        ("transfer_mismatch", "tt vin=0.0 sample 2", 0.000961538)]
+    assert rows[1]["unit"] == "mV" and rows[1]["netlist"] == "schematic"
+
+
+@pytest.mark.parametrize("text", ["", "name,value\ncalibration,1\n",
+                                  VALUES + "calibration,tt offset=0.0,1.2.3,mV,schematic\n",
+                                  VALUES + "calibration,tt,1.0\n"],
+                         ids=["empty", "other_header", "garbled_value", "short_line"])
+def test_bad_values_fail(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        read_values(path)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(OSError):
+        read_values(tmp_path / "values.csv")
+
+
+def test_places_split():
+    assert split_where("tt vin=-0.5") == ("tt", {"vin": -0.5}, None)
+    assert split_where("tt vin=0.0 sample 2") == ("tt", {"vin": 0.0}, 2)
+    assert split_where("ff_cold") == ("ff_cold", {}, None)
+    with pytest.raises(MeasurementError):
+        split_where("tt vin=low")
+    with pytest.raises(MeasurementError):
+        split_where("tt garbled")
+
+
+def test_quoted_place_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES + 'ota1_offset,"tt, sigma of 8 samples",0.4018,mV,schematic\n')
+    assert read_values(path)[-1]["where"] == "tt, sigma of 8 samples"

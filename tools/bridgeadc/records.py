@@ -3,6 +3,7 @@
 # ============================================================================
 
 import argparse
+import csv
 import math
 import re
 import subprocess
@@ -48,6 +49,69 @@ def read_seed(deck):
     if not match:
         raise MeasurementError("the sample's deck sets no seed")
     return int(match.group(1))
+
+
+def read_list_tables(text):
+    """Rows of each list-table in a record, as lists of cell texts."""
+    tables = []
+    rows = None
+    for line in text.splitlines():
+        if line.startswith(".. list-table::"):
+            rows = []
+            tables.append(rows)
+        elif rows is not None and line.startswith("   * - "):
+            rows.append([line[len("   * - "):].strip()])
+        elif rows is not None and line.startswith("     - "):
+            if not rows:
+                raise MeasurementError(f"list-table cell before its row: {line!r}")
+            rows[-1].append(line[len("     - "):].strip())
+        elif rows is not None and line.strip() and not line.startswith("   :"):
+            rows = None
+    return tables
+
+
+def read_values(path):
+    """Rows of a signoff spec/values.csv, each once, in file order."""
+    path = Path(path)
+    lines = list(csv.reader(path.read_text().splitlines()))
+    if not lines or lines[0] != ["row", "where", "value", "unit", "netlist"]:
+        raise MeasurementError(f"{path}: not a signoff values table")
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != 5:
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, not 5")
+        row, where, value, unit, netlist = fields
+        try:
+            number_value = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: value {value!r} is not a number") from None
+        entry = {"row": row, "where": where, "value": number_value, "unit": unit, "netlist": netlist}
+        if entry not in rows:
+            rows.append(entry)
+    return rows
+
+
+def split_where(where):
+    """Corner, parameters and sample of a values.csv place such as
+    'tt vin=0.0 sample 2'."""
+    words = where.split()
+    if not words:
+        raise MeasurementError("empty place in a values table")
+    corner, parameters, sample = words[0], {}, None
+    rest = words[1:]
+    while rest:
+        word = rest.pop(0)
+        if word == "sample" and rest:
+            sample = int(rest.pop(0))
+        elif "=" in word:
+            name, _, value = word.partition("=")
+            try:
+                parameters[name] = float(value)
+            except ValueError:
+                raise MeasurementError(f"parameter {word!r} is not a number") from None
+        else:
+            raise MeasurementError(f"unparsed place {where!r}")
+    return corner, parameters, sample
 
 
 def read_rows(text):
@@ -152,6 +216,18 @@ def commit():
                            capture_output=True, text=True)
     name = result.stdout.strip() or "unknown"
     return f"{name} with uncommitted changes" if dirty.stdout.strip() else name
+
+
+def values_run(path):
+    """Commit and date of the sign-off run that wrote a values table. The
+    table sits in build/signoff/NAME/spec/ of the checkout that ran it."""
+    path = Path(path).resolve()
+    made = datetime.fromtimestamp(path.stat().st_mtime, timezone.utc)
+    checkout = path.parents[4] if len(path.parents) > 4 else path.parent
+    result = subprocess.run(["git", "-C", str(checkout), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True)
+    name = result.stdout.strip() if result.returncode == 0 else "unknown"
+    return f"checkout at commit {name}, written {made:%Y-%m-%d %H:%M} UTC"
 
 
 # ----------------------------------------------------------------------------
