@@ -12,7 +12,8 @@ export PYTHONPATH := $(CURDIR)/tools$(if $(PYTHONPATH),:$(PYTHONPATH))
 include mk/logic.mk
 include mk/layout.mk
 
-.PHONY: all deps convert check test signoff ofs-sweep mismatch crossings clean
+.PHONY: all deps convert check test signoff ofs-sweep mismatch crossings clean \
+        sndr-sweep cal-sweep mismatch-model datasheet
 
 all: cosim
 
@@ -53,6 +54,27 @@ mismatch: deps layout
 crossings: deps layout
 	$(PYTHON) -m bridgeadc.records crossings crossings/blocks.toml \
 	  --benches $(CROSSING_BENCHES) --out doc/crossings.rst
+
+# The model sweeps first run the sndr bench at each of their corners, whose
+# characterisation sets the model's parameters there. The calibration
+# record sets the transistor points of a sign-off run beside its own.
+VALUES ?= build/signoff/modulator/spec/values.csv
+
+sndr-sweep: deps layout
+	$(PYTHON) -m bridgeadc.records sndr-sweep signoff/modulator.toml --out doc/sndr_sweep.rst
+
+cal-sweep: deps layout
+	$(PYTHON) -m bridgeadc.records cal-sweep signoff/modulator.toml --values $(VALUES) \
+	  --out doc/cal_sweep.rst
+
+mismatch-model: deps layout
+	$(PYTHON) -m bridgeadc.records mismatch-model signoff/modulator.toml --seeds 40 \
+	  --out doc/mismatch_model.rst
+
+# Plots are made outside CI, so matplotlib is installed here only.
+datasheet: deps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) tools/datasheet_plots.py --values $(VALUES) --out doc/datasheet
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

@@ -4,8 +4,10 @@
 
 import math
 import sys
+from collections import namedtuple
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,7 +15,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from bridgeadc import MeasurementError  # noqa: E402
 from bridgeadc.records import (  # noqa: E402
+    calibration_figures,
+    list_table,
     misses,
+    offsets,
+    peak_level,
     read_figures,
     read_list_tables,
     read_rows,
@@ -22,6 +28,7 @@ from bridgeadc.records import (  # noqa: E402
     sample_figures,
     split_where,
     summary,
+    transistor_calibration,
     worst_sample,
 )
 
@@ -209,3 +216,85 @@ def test_quoted_place_read(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text(VALUES + 'ota1_offset,"tt, sigma of 8 samples",0.4018,mV,schematic\n')
     assert read_values(path)[-1]["where"] == "tt, sigma of 8 samples"
+
+
+# ---- model sweeps ------------------------------------------------------------
+
+def test_offsets_hold_both_ends_and_zero():
+    points = offsets(0.005)
+    assert len(points) == 161
+    assert points[0] == -0.4 and points[-1] == 0.4 and 0.0 in points
+    assert points[1] == pytest.approx(-0.395)
+    with pytest.raises(MeasurementError):
+        offsets(0.03)
+
+
+def calibration_bits():
+    """Lead-in and search high. The untrimmed window is low but for its
+    fifth cycle (weight 5), the read-out low but for its eleventh (weight 11)."""
+    bits = np.ones(272, dtype=int)
+    bits[32:64] = 0
+    bits[36] = 1
+    bits[208:272] = 0
+    bits[218] = 1
+    return bits
+
+
+UNTRIMMED_MV = (-272 + 2 * 5) / 272 * 1e3
+RESIDUAL_MV = (1056 - 2 * 11) / 1056 * 1e3
+
+
+def test_calibration_windows_known_answer():
+    assert calibration_figures(calibration_bits()) == (pytest.approx(UNTRIMMED_MV),
+                                                       pytest.approx(RESIDUAL_MV))
+
+    # The untrimmed offset keeps its sign, the residual is a magnitude
+    assert calibration_figures(1 - calibration_bits()) == (pytest.approx(-UNTRIMMED_MV),
+                                                           pytest.approx(RESIDUAL_MV))
+
+
+def test_calibration_run_too_short_fails():
+    with pytest.raises(MeasurementError):
+        calibration_figures(calibration_bits()[:271])
+
+
+def test_calibration_windows_do_not_shift():
+    shifted = np.concatenate([[0], calibration_bits()])
+    untrimmed, residual = calibration_figures(shifted)
+    assert untrimmed != pytest.approx(UNTRIMMED_MV)
+    assert residual != pytest.approx(RESIDUAL_MV)
+
+
+SNDR = namedtuple("SNDR", "sndr_db")
+
+
+@pytest.mark.parametrize("results", [
+    {-6.0: SNDR(84.0), -4.5: SNDR(85.5), -3.0: None},
+    {-3.0: None, -4.5: SNDR(85.5), -6.0: SNDR(84.0)},
+    {-4.5: SNDR(85.5), -6.0: SNDR(84.0), 0.0: SNDR(20.0)},
+])
+def test_peak_is_the_highest_sndr(results):
+    assert peak_level(results) == -4.5
+
+
+def test_peak_of_failed_runs_fails():
+    with pytest.raises(MeasurementError):
+        peak_level({-6.0: None})
+
+
+def test_transistor_calibration_points(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "calibration,ss_hot offset=0.35,1.9,mV,schematic\n"
+                    "calibration_typical,tt offset=-0.35,5.7,mV,schematic\n"
+                    "untrimmed_typical,tt offset=-0.35,-345.6,mV,schematic\n"
+                    "calibration,tt offset=0.35 sample 1,3.0,mV,schematic\n"
+                    "transfer,tt vin=0.5,0.0014,,schematic\n")
+    points = transistor_calibration(path)
+    assert points == {("ss_hot", 0.35): {"netlist": "schematic", "residual": 1.9},
+                      ("tt", -0.35): {"netlist": "schematic", "residual": 5.7, "untrimmed": -345.6}}
+
+
+def test_list_table_reads_back():
+    lines = list_table("The table follows.", ["Corner", "Value"], [["tt", "1.0"], ["ss_hot", ""]])
+    assert read_list_tables("\n".join(lines)) == [[["Corner", "Value"], ["tt", "1.0"], ["ss_hot", ""]]]

@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import json
 import math
 import re
 import subprocess
@@ -12,10 +13,12 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
+import numpy as np
+
 if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bridgeadc.bitstream import MeasurementError  # noqa: E402
+from bridgeadc.bitstream import MeasurementError, sinc2_mean  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SEED   = re.compile(r"^\.options?\b.*\bseed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
@@ -24,6 +27,8 @@ ROW    = re.compile(r"^row (\w+), ([^:]+): (\S+) ?(\S*) \((.+?)\) at (\S+)")
 # Whole-modulator benches stay out of the records: one of their runs costs
 # as much as every block bench together.
 WHOLE_MODULATOR = {"transfer", "calibration", "startup", "power", "stress"}
+
+LIMITS = Path("signoff/modulator.limits.toml")
 
 
 # ----------------------------------------------------------------------------
@@ -417,6 +422,303 @@ def crossings(arguments):
     return 0
 
 
+# ----------------------------------------------------------------------------
+# Model sweeps
+# ----------------------------------------------------------------------------
+
+# Levels of the SNDR sweep in dBFS, finer towards full scale where the
+# loop overloads
+SWEEP_LEVELS = [-80.0, -70.0, -60.0, -50.0, -40.0, -30.0, -20.0, -16.0, -12.0] + \
+               [-10.0 + 0.5 * step for step in range(21)]
+
+# Levels about the nominal peak at which each mismatch seed is run
+SEED_STEPS = [-1.5, -1.0, -0.5, 0.0, 0.5, 1.0]
+
+# Lead-in, untrimmed, search and read-out, as on the transistors
+CALIBRATION_CYCLES = 32 + 32 + 144 + 64
+
+
+def offsets(step):
+    """Bridge offsets over the array's range, with -0.4, 0 and +0.4 V among them."""
+    count = round(0.4 / step)
+    if count < 1 or abs(count * step - 0.4) > 1e-9:
+        raise MeasurementError(f"offset step {step} V does not divide 0.4 V")
+    return [round(index * step, 6) for index in range(-count, count + 1)]
+
+
+def calibration_figures(bits, vref=1.0):
+    """Untrimmed offset and residual in mV from the bits of a calibration
+    run, read in the transistor bench's windows."""
+    from bridgeadc.calibration import LEAD_IN, READOUT, SEARCH, UNTRIMMED
+
+    bits = np.asarray(bits)
+    readout = LEAD_IN + UNTRIMMED + SEARCH
+    if bits.size < readout + READOUT:
+        raise MeasurementError(f"{bits.size} bits, the read-out ends at {readout + READOUT}")
+    untrimmed = sinc2_mean(bits[LEAD_IN:LEAD_IN + UNTRIMMED]) * vref * 1e3
+    residual = abs(sinc2_mean(bits[readout:readout + READOUT])) * vref * 1e3
+    return untrimmed, residual
+
+
+def peak_level(results):
+    """The level of the highest SNDR among the runs that have one."""
+    measured = {level: figures for level, figures in results.items() if figures is not None}
+    if not measured:
+        raise MeasurementError("no level has an SNDR")
+    return max(measured, key=lambda level: measured[level].sndr_db)
+
+
+def corner_parameters(config_path, corner, from_runs, log):
+    """Parameters that the sndr bench characterised at the corner, and
+    their file. Without from_runs the bench is run first."""
+    config = tomllib.loads(Path(config_path).read_text())
+    name = config.get("name", Path(config_path).stem)
+    folder = Path("build") / "signoff" / f"{name}.sim.sndr" / "spec" / "sndr" / corner
+    started = datetime.now(timezone.utc).timestamp()
+    if not from_runs:
+        # signoff sim exits non-zero on a missed row too, so the bench
+        # counts as run when it left fresh parameters.
+        run_bench(config_path, "sndr", corner, 0, log)
+    found = sorted(folder.rglob("parameters.json"))
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} parameter files in {folder}, one expected")
+    if not from_runs and found[0].stat().st_mtime < started:
+        raise MeasurementError(f"the sndr bench at {corner} wrote no new parameters (build/{log.name})")
+    return json.loads(found[0].read_text()), found[0]
+
+
+def run_stamp(source):
+    return f"Run of commit {commit()} on {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC, source {source}"
+
+
+def list_table(introduction, headings, rows):
+    lines = [introduction, "", ".. list-table::", "   :header-rows: 1", ""]
+    for cells in [headings] + rows:
+        lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
+    return lines + [""]
+
+
+def heading(text, rule="-"):
+    return [text, rule * len(text), ""]
+
+
+def model_log(name):
+    build = Path("build")
+    build.mkdir(exist_ok=True)
+    return open(build / f"{name}.log", "w")
+
+
+def sndr_sweep(arguments):
+    from bridgeadc import model
+    from bridgeadc.spectrum import measure
+
+    limit = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}["sndr"]["min"]
+    stamp = run_stamp("model")
+    peaks, sweep = [], []
+    with model_log("sndr_sweep") as log:
+        for corner in arguments.corners:
+            parameters, source = corner_parameters(arguments.config, corner, arguments.from_runs, log)
+            modulator = model.Model(parameters, Path("build") / "records" / "sndr_sweep" / corner)
+            code = modulator.calibrate(0.0)
+            results, swings = {}, {}
+            for level in SWEEP_LEVELS:
+                try:
+                    results[level], swings[level] = modulator.tone(level, code, measure)
+                except MeasurementError as error:
+                    results[level], swings[level] = None, str(error)
+            best = peak_level(results)
+            figures = results[best]
+            peaks.append([corner, f"{figures.sndr_db:.2f}", f"{best:+.1f}", f"{figures.sfdr_db:.2f}",
+                          str(code), "yes" if figures.sndr_db >= limit else "no", str(source)])
+            for level in SWEEP_LEVELS:
+                result, swing = results[level], swings[level]
+                if result is None:
+                    sweep.append([corner, f"{level:+.1f}", "", "", "", "", "", f"failed: {swing}"])
+                    continue
+                sweep.append([corner, f"{level:+.1f}", f"{result.sndr_db:.2f}", f"{result.sfdr_db:.2f}",
+                              f"{result.enob:.2f}", f"{swing['x1_peak']:.3f}", f"{swing['x2_peak']:.3f}",
+                              "ok"])
+
+            # Bits of the peak for the datasheet's spectrum
+            bits, _ = modulator.run("peak", model.TONE_LEAD_IN + model.TONE_SAMPLES,
+                                    amplitude=10 ** (best / 20), code=code, enable=True)
+            text = "".join(str(bit) for bit in bits[model.TONE_LEAD_IN:])
+            (modulator.folder / "peak.txt").write_text(f"{stamp}, {corner}, {best:+.2f} dBFS\n{text}\n")
+
+    lines = ["SNDR against input amplitude", "============================", "",
+             "Generated by ``make sndr-sweep`` (tools/bridgeadc/records.py). Do not edit.", "",
+             f"{stamp}: the modulator's model with each corner's parameters from "
+             "``signoff sim signoff/modulator.toml sndr --corner NAME``, the offset code that the "
+             "calibration logic picks on the model for a zero bridge offset, and a "
+             f"{model.TONE_FREQUENCY:g} Hz tone over {model.TONE_SAMPLES} samples at "
+             f"{model.SAMPLE_RATE / 1e6:g} MHz after {model.TONE_LEAD_IN} cycles of lead-in. "
+             f"SNDR, SFDR and ENOB are taken in the {model.BAND / 1e3:g} kHz band with a Hann window. "
+             "The OTA noise is an estimate from .noise. 0 dBFS is a 1 V differential peak.", ""]
+    lines += heading("1 Peak")
+    lines += list_table(f"The peak of each corner is held against the specification's {limit:g} dB.",
+                        ["Corner", "Peak SNDR (dB)", "At (dBFS)", "SFDR there (dB)", "Code",
+                         "Met", "Parameters"], peaks)
+    lines += heading("2 Sweep")
+    lines += list_table("Every level of the sweep follows, failed runs included.",
+                        ["Corner", "Input (dBFS)", "SNDR (dB)", "SFDR (dB)", "ENOB (bits)",
+                         "Largest x1 (V)", "Largest x2 (V)", "Status"], sweep)
+    Path(arguments.out).write_text("\n".join(lines))
+    failed = sum(1 for row in sweep if row[-1] != "ok")
+    print(f"sndr-sweep: {len(sweep)} levels, {failed} failed, written to {arguments.out}")
+    return 0
+
+
+def transistor_calibration(values_path):
+    """Residual and untrimmed offset of the calibration rows of a sign-off
+    run, by corner and offset."""
+    points = {}
+    for row in read_values(values_path):
+        kind = {"calibration": "residual", "calibration_typical": "residual",
+                "untrimmed": "untrimmed", "untrimmed_typical": "untrimmed"}.get(row["row"])
+        if kind is None:
+            continue
+        corner, parameters, sample = split_where(row["where"])
+        if sample is None:
+            key = (corner, parameters["offset"])
+            points.setdefault(key, {"netlist": row["netlist"]})[kind] = row["value"]
+    return points
+
+
+def cal_sweep(arguments):
+    from bridgeadc import model
+
+    limit = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}["calibration"]["max"]
+    stamp = run_stamp("model")
+    worst, sweep = [], []
+    with model_log("cal_sweep") as log:
+        for corner in arguments.corners:
+            parameters, source = corner_parameters(arguments.config, corner, arguments.from_runs, log)
+            modulator = model.Model(parameters, Path("build") / "records" / "cal_sweep" / corner)
+            residuals = []
+            for offset in offsets(arguments.step):
+                try:
+                    bits, figures = modulator.run("calibration", CALIBRATION_CYCLES,
+                                                  offset=offset, calibrate=True)
+                    if figures.get("done") != 1:
+                        raise MeasurementError("the search did not finish")
+                    untrimmed, residual = calibration_figures(bits)
+                except MeasurementError as error:
+                    sweep.append([corner, f"{offset:+.3f}", "", "", "", f"failed: {error}"])
+                    residuals.append((offset, math.inf))
+                    continue
+                residuals.append((offset, residual))
+                sweep.append([corner, f"{offset:+.3f}", f"{untrimmed:.1f}", f"{residual:.1f}",
+                              str(int(figures["code"])), "ok" if residual <= limit else "missed"])
+            offset, residual = max(residuals, key=lambda item: item[1])
+            worst.append([corner, f"{residual:.1f}", f"{offset:+.3f}",
+                          "yes" if residual <= limit else "no", str(source)])
+
+    lines = ["Calibration against bridge offset", "=================================", "",
+             "Generated by ``make cal-sweep`` (tools/bridgeadc/records.py). Do not edit.", "",
+             f"{stamp}: the modulator's model with the calibration logic (rtl/cal_ctrl.sv) at each "
+             "corner, each with its own parameters from "
+             "``signoff sim signoff/modulator.toml sndr --corner NAME``. The untrimmed offset and "
+             "the residual are read in the transistor bench's windows (32 lead-in, 32 untrimmed, "
+             f"144 search and 64 read-out cycles). Bridge offsets run in {arguments.step * 1e3:g} mV "
+             "steps.", ""]
+    lines += heading("1 Worst residual")
+    lines += list_table(f"The worst residual of each corner is held against the specification's "
+                        f"{limit:g} mV.", ["Corner", "Worst residual (mV)", "At offset (V)", "Met",
+                                           "Parameters"], worst)
+    lines += heading("2 Transistors")
+    values = Path(arguments.values)
+    if values.is_file():
+        points = transistor_calibration(values)
+        rows = [[corner, f"{offset:+.3f}", f"{point.get('untrimmed', math.nan):.1f}",
+                 f"{point.get('residual', math.nan):.1f}", point["netlist"]]
+                for (corner, offset), point in sorted(points.items())]
+        lines += list_table(f"The calibration rows of the sign-off run ({values_run(values)}) "
+                            "give these transistor points.",
+                            ["Corner", "Bridge offset (V)", "Untrimmed, transistors (mV)",
+                             "Residual, transistors (mV)", "Netlist"], rows)
+    else:
+        lines += ["No sign-off run's values table was available, so the transistor points are "
+                  "not given here.", ""]
+    lines += heading("3 Sweep")
+    lines += list_table("Every point of the sweep follows, failed runs included.",
+                        ["Corner", "Bridge offset (V)", "Untrimmed (mV)", "Residual (mV)",
+                         "Final code", "Status"], sweep)
+    Path(arguments.out).write_text("\n".join(lines))
+    missed = sum(1 for row in sweep if row[-1] != "ok")
+    print(f"cal-sweep: {len(sweep)} points, {missed} missed or failed, written to {arguments.out}")
+    return 0
+
+
+def mismatch_model(arguments):
+    from bridgeadc import model
+    from bridgeadc.spectrum import measure
+
+    stamp = run_stamp("model")
+    seeds = []
+    with model_log("mismatch_model") as log:
+        parameters, source = corner_parameters(arguments.config, "tt", arguments.from_runs, log)
+        folder = Path("build") / "records" / "mismatch_model"
+        nominal = model.Model(parameters, folder / "nominal")
+        code = nominal.calibrate(0.0)
+        results = {}
+        for level in SWEEP_LEVELS:
+            if level >= -12:
+                try:
+                    results[level], _ = nominal.tone(level, code, measure)
+                except MeasurementError:
+                    results[level] = None
+        centre = peak_level(results)
+
+        for seed in range(1, arguments.seeds + 1):
+            try:
+                sample = model.Model(parameters, folder / f"seed_{seed}", mismatch_seed=seed)
+                chosen = sample.calibrate(0.0)
+                levels = {}
+                for step in SEED_STEPS:
+                    try:
+                        levels[centre + step], _ = sample.tone(centre + step, chosen, measure)
+                    except MeasurementError:
+                        levels[centre + step] = None
+                best = peak_level(levels)
+                mean = sample.transfer_mean(0.0)
+            except MeasurementError as error:
+                seeds.append((seed, None, None, None, None, str(error)))
+                continue
+            seeds.append((seed, levels[best].sndr_db, best, mean, chosen, None))
+
+    peaks = [seed[1] for seed in seeds if seed[1] is not None]
+    means = [seed[3] for seed in seeds if seed[3] is not None]
+    rows = []
+    for name, values, unit in (("Peak SNDR", peaks, "dB"), ("sinc2 mean at 0 V", means, "")):
+        stats = summary(values)
+        rows.append([name, f"{stats['count']} of {len(seeds)}", f"{stats['mean']:.4g}",
+                     f"{stats['sigma']:.4g}", f"{stats['least']:.4g}", f"{stats['greatest']:.4g}", unit])
+    table = [[str(seed), f"{peak:.2f}", f"{mean:.5f}", f"{best:+.1f}", str(chosen), "ok"]
+             if error is None else [str(seed), "", "", "", "", f"failed: {error}"]
+             for seed, peak, best, mean, chosen, error in seeds]
+
+    lines = ["Model mismatch at typical", "=========================", "",
+             "Generated by ``make mismatch-model`` (tools/bridgeadc/records.py). Do not edit.", "",
+             f"{stamp}: the modulator's model at tt with its parameters from "
+             f"``signoff sim signoff/modulator.toml sndr --corner tt`` ({source}), drawn with "
+             f"{arguments.seeds} mismatch seeds of its capacitors. Each seed is calibrated on the "
+             "model at zero bridge offset, its peak SNDR is the best of the levels "
+             f"{', '.join(f'{centre + step:+.1f}' for step in SEED_STEPS)} dBFS about the nominal "
+             f"peak at {centre:+.1f} dBFS, and its sinc2 mean is taken over the transfer bench's "
+             "128 cycles at zero input with the offset array disabled.", ""]
+    lines += heading("1 Summary")
+    lines += list_table("The table gives both figures over the seeds that have a value.",
+                        ["Figure", "Seeds", "Mean", "Sigma", "Least", "Greatest", "Unit"], rows)
+    lines += heading("2 Seeds")
+    lines += list_table("Every seed follows, failed runs included.",
+                        ["Seed", "Peak SNDR (dB)", "sinc2 mean at 0 V", "Peak at (dBFS)", "Code",
+                         "Status"], table)
+    Path(arguments.out).write_text("\n".join(lines))
+    failed = sum(1 for seed in seeds if seed[-1] is not None)
+    print(f"mismatch-model: {len(seeds)} seeds, {failed} failed, written to {arguments.out}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="records")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -427,14 +729,37 @@ def main(argv=None):
     sweep.add_argument("--from-runs", action="store_true",
                        help="read the samples that the last signoff sim runs left in build/")
     sweep.add_argument("--out", default="doc/mismatch.rst")
+    sweep.set_defaults(run=mismatch)
     cross = commands.add_parser("crossings")
     cross.add_argument("config")
     cross.add_argument("--benches", nargs="+", required=True)
     cross.add_argument("--out", default="doc/crossings.rst")
+    cross.set_defaults(run=crossings)
+
+    # Model sweeps, each on the parameters of the sndr bench at its corners
+    for name, run, corners, out in (
+            ("sndr-sweep", sndr_sweep, ["tt", "ss_hot"], "doc/sndr_sweep.rst"),
+            ("cal-sweep", cal_sweep, ["tt", "ss_hot", "ss_cold", "ff_cold"], "doc/cal_sweep.rst"),
+            ("mismatch-model", mismatch_model, ["tt"], "doc/mismatch_model.rst")):
+        model_sweep = commands.add_parser(name)
+        model_sweep.add_argument("config")
+        model_sweep.add_argument("--corners", nargs="+", default=corners)
+        model_sweep.add_argument("--from-runs", action="store_true",
+                                 help="read the parameters that the last sndr runs left in build/")
+        model_sweep.add_argument("--out", default=out)
+        model_sweep.set_defaults(run=run)
+        if name == "cal-sweep":
+            model_sweep.add_argument("--step", type=float, default=0.005, help="offset step in V")
+            model_sweep.add_argument("--values", default="build/signoff/modulator/spec/values.csv",
+                                     help="spec/values.csv of a sign-off run, for the transistor points")
+        if name == "mismatch-model":
+            model_sweep.add_argument("--seeds", type=int, default=40)
+
     arguments = parser.parse_args(argv)
     try:
-        return mismatch(arguments) if arguments.command == "mismatch" else crossings(arguments)
-    except (MeasurementError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        return arguments.run(arguments)
+    except (MeasurementError, OSError, KeyError, ValueError, ImportError,
+            tomllib.TOMLDecodeError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
 
