@@ -25,14 +25,14 @@ from bridgeadc.records import (  # noqa: E402
 )
 from bridgeadc.spectrum import power_spectrum  # noqa: E402
 
-SIZE    = (5.0, 3.4)
-DPI     = 110
-LIMITS  = Path("signoff/modulator.limits.toml")
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-
+SIZE        = (5.0, 3.4)
+DPI         = 110
+LIMITS      = Path("signoff/modulator.limits.toml")
+CORNERS     = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SAMPLE_RATE = 2.56e6
 BAND        = 10e3
-RUN     = re.compile(r"^Run of (commit \S+(?: with uncommitted changes)?)\D*(\d{4}-\d\d-\d\d)", re.MULTILINE)
+
+RUN = re.compile(r"^Run of (commit \S+(?: with uncommitted changes)?)\D*(\d{4}-\d\d-\d\d)", re.MULTILINE)
 
 
 # ----------------------------------------------------------------------------
@@ -48,11 +48,12 @@ def record(path):
     return text, read_list_tables(text), f"{match.group(1)}, {match.group(2)}"
 
 
-def table(tables, first_heading, path):
+def table(tables, headings, path):
+    """Rows of the table whose headings begin with the ones given."""
     for rows in tables:
-        if rows and rows[0] and rows[0][0] == first_heading:
+        if rows and rows[0][:len(headings)] == headings:
             return rows[1:]
-    raise MeasurementError(f"{path} has no table headed {first_heading!r}")
+    raise MeasurementError(f"{path} has no table headed {', '.join(headings)}")
 
 
 def number(text):
@@ -87,7 +88,7 @@ def finish(figure, axes, title, source, path):
 def sndr_against_amplitude(sources, out):
     path = sources.sndr_sweep
     _, tables, run = record(path)
-    rows = table(tables, "Corner", path)
+    rows = table(tables, ["Corner", "Input (dBFS)", "SNDR (dB)"], path)
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         points = [(number(row[1]), number(row[2])) for row in rows if row[0] == corner]
@@ -128,7 +129,7 @@ def spectrum_at_peak(sources, out):
 def residual_against_offset(sources, out):
     path = sources.cal_sweep
     _, tables, run = record(path)
-    rows = table(tables, "Corner", path)
+    rows = table(tables, ["Corner", "Bridge offset (V)", "Untrimmed (mV)", "Residual (mV)"], path)
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         points = [(number(row[1]), number(row[3])) for row in rows if row[0] == corner]
@@ -140,15 +141,13 @@ def residual_against_offset(sources, out):
         raise MeasurementError(f"{path} holds no residual")
 
     # Transistor points beside the model, when the record has them
-    for rows_of_table in tables:
-        if rows_of_table and rows_of_table[0][:2] == ["Corner", "Bridge offset (V)"] and \
-                "Residual, transistors (mV)" in rows_of_table[0]:
-            column = rows_of_table[0].index("Residual, transistors (mV)")
-            points = [(number(row[1]), number(row[column])) for row in rows_of_table[1:]]
-            points = [point for point in points if None not in point]
-            if points:
-                offsets, residuals = zip(*points)
-                axes.plot(np.array(offsets) * 1e3, residuals, "k*", label="transistors")
+    headings = ["Corner", "Bridge offset (V)", "Untrimmed, transistors (mV)", "Residual, transistors (mV)"]
+    if any(rows_of_table and rows_of_table[0][:4] == headings for rows_of_table in tables):
+        points = [(number(row[1]), number(row[3])) for row in table(tables, headings, path)]
+        points = [point for point in points if None not in point]
+        if points:
+            offsets, residuals = zip(*points)
+            axes.plot(np.array(offsets) * 1e3, residuals, "k*", label="transistors")
     axes.axhline(limit("calibration", "max"), color="black", linestyle="--", linewidth=0.8)
     axes.set_xlabel("bridge offset (mV)")
     axes.set_ylabel("residual offset (mV)")
@@ -182,7 +181,7 @@ def transfer_error(sources, out):
 def model_mismatch(sources, out):
     path = sources.mismatch_model
     _, tables, run = record(path)
-    rows = table(tables, "Seed", path)
+    rows = table(tables, ["Seed", "Peak SNDR (dB)", "sinc2 mean at 0 V"], path)
     peaks = [value for value in (number(row[1]) for row in rows) if value is not None]
     means = [value for value in (number(row[2]) for row in rows) if value is not None]
     if not peaks or not means:
@@ -202,7 +201,8 @@ def transistor_mismatch(sources, out):
     # sample, so the offset rows are drawn as sigma against limit.
     path = sources.mismatch
     _, tables, run = record(path)
-    rows = [row for row in table(tables, "Row", path) if row[2].startswith("sigma")]
+    rows = [row for row in table(tables, ["Row", "Netlist", "Limit", "Samples with a value", "Mean", "Sigma"], path)
+            if row[2].startswith("sigma")]
     names, sigmas, limits, counts = [], [], [], set()
     for row in rows:
         counts.add(row[3].split()[-1])
