@@ -434,6 +434,8 @@ SWEEP_LEVELS = [-80.0, -70.0, -60.0, -50.0, -40.0, -30.0, -20.0, -16.0, -12.0] +
 # Levels about the nominal peak at which each mismatch seed is run
 SEED_STEPS = [-1.5, -1.0, -0.5, 0.0, 0.5, 1.0]
 
+CORNER_ORDER = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+
 # Lead-in, untrimmed, search and read-out, as on the transistors
 CALIBRATION_CYCLES = 32 + 32 + 144 + 64
 
@@ -518,7 +520,7 @@ def sndr_sweep(arguments):
     with model_log("sndr_sweep") as log:
         for corner in arguments.corners:
             parameters, source = corner_parameters(arguments.config, corner, arguments.from_runs, log)
-            modulator = model.Model(parameters, Path("build") / "records" / "sndr_sweep" / corner)
+            modulator = model.Model(parameters, Path("build").resolve() / "records" / "sndr_sweep" / corner)
             code = modulator.calibrate(0.0)
             results, swings = {}, {}
             for level in SWEEP_LEVELS:
@@ -533,11 +535,11 @@ def sndr_sweep(arguments):
             for level in SWEEP_LEVELS:
                 result, swing = results[level], swings[level]
                 if result is None:
-                    sweep.append([corner, f"{level:+.1f}", "", "", "", "", "", f"failed: {swing}"])
+                    sweep.append([corner, f"{level:+.1f}", "", "", "", "", "", "", f"failed: {swing}"])
                     continue
                 sweep.append([corner, f"{level:+.1f}", f"{result.sndr_db:.2f}", f"{result.sfdr_db:.2f}",
                               f"{result.enob:.2f}", f"{swing['x1_peak']:.3f}", f"{swing['x2_peak']:.3f}",
-                              "ok"])
+                              f"{swing['beyond_table']:.0f}", "ok"])
 
             # Bits of the peak for the datasheet's spectrum
             bits, _ = modulator.run("peak", model.TONE_LEAD_IN + model.TONE_SAMPLES,
@@ -559,9 +561,12 @@ def sndr_sweep(arguments):
                         ["Corner", "Peak SNDR (dB)", "At (dBFS)", "SFDR there (dB)", "Code",
                          "Met", "Parameters"], peaks)
     lines += heading("2 Sweep")
-    lines += list_table("Every level of the sweep follows, failed runs included.",
+    lines += list_table("Every level of the sweep follows, failed runs included. An OTA output "
+                        "beyond the range of its characterised gain table is extrapolated along the "
+                        "table's end segment, and the count of such steps is given.",
                         ["Corner", "Input (dBFS)", "SNDR (dB)", "SFDR (dB)", "ENOB (bits)",
-                         "Largest x1 (V)", "Largest x2 (V)", "Status"], sweep)
+                         "Largest x1 (V)", "Largest x2 (V)", "Steps beyond the gain tables",
+                         "Status"], sweep)
     Path(arguments.out).write_text("\n".join(lines))
     failed = sum(1 for row in sweep if row[-1] != "ok")
     print(f"sndr-sweep: {len(sweep)} levels, {failed} failed, written to {arguments.out}")
@@ -589,11 +594,11 @@ def cal_sweep(arguments):
 
     limit = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}["calibration"]["max"]
     stamp = run_stamp("model")
-    worst, sweep = [], []
+    worst, sweep, model_points = [], [], {}
     with model_log("cal_sweep") as log:
         for corner in arguments.corners:
             parameters, source = corner_parameters(arguments.config, corner, arguments.from_runs, log)
-            modulator = model.Model(parameters, Path("build") / "records" / "cal_sweep" / corner)
+            modulator = model.Model(parameters, Path("build").resolve() / "records" / "cal_sweep" / corner)
             residuals = []
             for offset in offsets(arguments.step):
                 try:
@@ -607,6 +612,7 @@ def cal_sweep(arguments):
                     residuals.append((offset, math.inf))
                     continue
                 residuals.append((offset, residual))
+                model_points[corner, offset] = (untrimmed, residual)
                 sweep.append([corner, f"{offset:+.3f}", f"{untrimmed:.1f}", f"{residual:.1f}",
                               str(int(figures["code"])), "ok" if residual <= limit else "missed"])
             offset, residual = max(residuals, key=lambda item: item[1])
@@ -629,13 +635,19 @@ def cal_sweep(arguments):
     values = Path(arguments.values)
     if values.is_file():
         points = transistor_calibration(values)
-        rows = [[corner, f"{offset:+.3f}", f"{point.get('untrimmed', math.nan):.1f}",
-                 f"{point.get('residual', math.nan):.1f}", point["netlist"]]
-                for (corner, offset), point in sorted(points.items())]
+        order = {corner: index for index, corner in enumerate(CORNER_ORDER)}
+        rows = []
+        for corner, offset in sorted(points, key=lambda key: (order.get(key[0], len(order)), key[1])):
+            point = points[corner, offset]
+            untrimmed, residual = model_points.get((corner, round(offset, 6)), (math.nan, math.nan))
+            rows.append([corner, f"{offset:+.3f}", f"{point.get('untrimmed', math.nan):.1f}",
+                         f"{point.get('residual', math.nan):.1f}", point["netlist"],
+                         f"{untrimmed:.1f}", f"{residual:.1f}"])
         lines += list_table(f"The calibration rows of the sign-off run ({values_run(values)}) "
-                            "give these transistor points.",
+                            "give these transistor points, beside the model's at the same offset.",
                             ["Corner", "Bridge offset (V)", "Untrimmed, transistors (mV)",
-                             "Residual, transistors (mV)", "Netlist"], rows)
+                             "Residual, transistors (mV)", "Netlist", "Untrimmed, model (mV)",
+                             "Residual, model (mV)"], rows)
     else:
         lines += ["No sign-off run's values table was available, so the transistor points are "
                   "not given here.", ""]
@@ -657,7 +669,7 @@ def mismatch_model(arguments):
     seeds = []
     with model_log("mismatch_model") as log:
         parameters, source = corner_parameters(arguments.config, "tt", arguments.from_runs, log)
-        folder = Path("build") / "records" / "mismatch_model"
+        folder = Path("build").resolve() / "records" / "mismatch_model"
         nominal = model.Model(parameters, folder / "nominal")
         code = nominal.calibrate(0.0)
         results = {}
@@ -739,7 +751,7 @@ def main(argv=None):
     # Model sweeps, each on the parameters of the sndr bench at its corners
     for name, run, corners, out in (
             ("sndr-sweep", sndr_sweep, ["tt", "ss_hot"], "doc/sndr_sweep.rst"),
-            ("cal-sweep", cal_sweep, ["tt", "ss_hot", "ss_cold", "ff_cold"], "doc/cal_sweep.rst"),
+            ("cal-sweep", cal_sweep, CORNER_ORDER, "doc/cal_sweep.rst"),
             ("mismatch-model", mismatch_model, ["tt"], "doc/mismatch_model.rst")):
         model_sweep = commands.add_parser(name)
         model_sweep.add_argument("config")
