@@ -32,7 +32,7 @@ CORNERS     = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SAMPLE_RATE = 2.56e6
 BAND        = 10e3
 
-RUN = re.compile(r"^Run of (commit \S+(?: with uncommitted changes)?)\D*(\d{4}-\d\d-\d\d)", re.MULTILINE)
+RUN = re.compile(r"^Run of (commit .+?) (?:started )?on (\d{4}-\d\d-\d\d)", re.MULTILINE)
 
 
 # ----------------------------------------------------------------------------

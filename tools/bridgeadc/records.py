@@ -219,7 +219,11 @@ def commit():
                             capture_output=True, text=True)
     dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
                            capture_output=True, text=True)
+    parents = subprocess.run(["git", "rev-parse", "--short", "HEAD^@"],
+                             capture_output=True, text=True).stdout.split()
     name = result.stdout.strip() or "unknown"
+    if len(parents) > 1:
+        name += f" (merge of {' and '.join(parents)})"
     return f"{name} with uncommitted changes" if dirty.stdout.strip() else name
 
 
