@@ -13,8 +13,9 @@ from bridgeadc.bitstream import MeasurementError
 
 # Half-width of each window's main lobe in bins, and whether a tone must sit
 # exactly on a bin. A coherent tone under the periodic Hann window lands in
-# three bins and nowhere else. The 4-term Blackman-Harris window keeps its
-# side lobes 92 dB down, so a tone between bins is measured as well.
+# three bins and nowhere else. The 4-term Blackman-Harris window takes a
+# tone between bins, but its side lobes summed over the band still hold
+# such a measurement under about 87 dB, so the sweeps use coherent tones.
 WINDOWS = {
     "rect":           (1, True),
     "hann":           (2, True),
