@@ -19,7 +19,7 @@ from bridgeadc.records import (  # noqa: E402
     list_table,
     misses,
     offsets,
-    peak_level,
+    peak_figures,
     read_figures,
     read_list_tables,
     read_rows,
@@ -28,6 +28,7 @@ from bridgeadc.records import (  # noqa: E402
     sample_figures,
     split_where,
     summary,
+    tones,
     transistor_calibration,
     worst_sample,
 )
@@ -268,18 +269,22 @@ def test_calibration_windows_do_not_shift():
 SNDR = namedtuple("SNDR", "sndr_db")
 
 
-@pytest.mark.parametrize("results", [
-    {-6.0: SNDR(84.0), -4.5: SNDR(85.5), -3.0: None},
-    {-3.0: None, -4.5: SNDR(85.5), -6.0: SNDR(84.0)},
-    {-4.5: SNDR(85.5), -6.0: SNDR(84.0), 0.0: SNDR(20.0)},
-])
-def test_peak_is_the_highest_sndr(results):
-    assert peak_level(results) == -4.5
+class FakeModulator:
+    def tone(self, level, code, measure):
+        if level > -1:
+            raise MeasurementError("overload")
+        return SNDR(measure(level)), {"code": code}
 
 
-def test_peak_of_failed_runs_fails():
+def test_tones_keep_failures_apart():
+    results, failures = tones(FakeModulator(), [-6.0, -3.0, 0.0], 7, lambda level: 90 + level)
+    assert results == {-6.0: (SNDR(84.0), {"code": 7}), -3.0: (SNDR(87.0), {"code": 7})}
+    assert failures == {0.0: "overload"}
+
+
+def test_peak_without_any_level_fails():
     with pytest.raises(MeasurementError):
-        peak_level({-6.0: None})
+        peak_figures(None, FakeModulator(), {}, 7, None)
 
 
 def test_transistor_calibration_points(tmp_path):

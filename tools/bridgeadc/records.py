@@ -466,12 +466,23 @@ def calibration_figures(bits, vref=1.0):
     return untrimmed, residual
 
 
-def peak_level(results):
-    """The level of the highest SNDR among the runs that have one."""
-    measured = {level: figures for level, figures in results.items() if figures is not None}
-    if not measured:
+def peak_figures(model, modulator, results, code, measure):
+    """The sndr bench's peak figures over the levels that ran: the power
+    mean of the best level's run and its repeats with other noise seeds."""
+    if not results:
         raise MeasurementError("no level has an SNDR")
-    return max(measured, key=lambda level: measured[level].sndr_db)
+    return model.sndr_figures(results, model.peak_repeats(modulator, results, code, measure))
+
+
+def tones(modulator, levels, code, measure):
+    """Figures of each level that ran, and the reason of each that failed."""
+    results, failures = {}, {}
+    for level in levels:
+        try:
+            results[level] = modulator.tone(level, code, measure)
+        except MeasurementError as error:
+            failures[level] = str(error)
+    return results, failures
 
 
 def corner_parameters(config_path, corner, from_runs, log):
@@ -520,34 +531,34 @@ def sndr_sweep(arguments):
 
     limit = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}["sndr"]["min"]
     stamp = run_stamp("model")
-    peaks, sweep = [], []
+    peaks, sweep, runner = [], [], None
     with model_log("sndr_sweep") as log:
         for corner in arguments.corners:
             parameters, source = corner_parameters(arguments.config, corner, arguments.from_runs, log)
-            modulator = model.Model(parameters, Path("build").resolve() / "records" / "sndr_sweep" / corner)
+            modulator = model.Model(parameters, Path("build").resolve() / "records" / "sndr_sweep" / corner,
+                                    runner=runner)
+            runner = modulator.runner
             code = modulator.calibrate(0.0)
-            results, swings = {}, {}
+            results, failures = tones(modulator, SWEEP_LEVELS, code, measure)
+            peak = peak_figures(model, modulator, results, code, measure)
+            best = peak["peak_amplitude_dbfs"]
+            peaks.append([corner, f"{peak['peak_sndr_db']:.2f}", f"{best:+.1f}", f"{peak['sfdr_db']:.2f}",
+                          f"{peak['best_single_sndr_db']:.2f}", str(code),
+                          "yes" if peak["peak_sndr_db"] >= limit else "no", str(source)])
             for level in SWEEP_LEVELS:
-                try:
-                    results[level], swings[level] = modulator.tone(level, code, measure)
-                except MeasurementError as error:
-                    results[level], swings[level] = None, str(error)
-            best = peak_level(results)
-            figures = results[best]
-            peaks.append([corner, f"{figures.sndr_db:.2f}", f"{best:+.1f}", f"{figures.sfdr_db:.2f}",
-                          str(code), "yes" if figures.sndr_db >= limit else "no", str(source)])
-            for level in SWEEP_LEVELS:
-                result, swing = results[level], swings[level]
-                if result is None:
-                    sweep.append([corner, f"{level:+.1f}", "", "", "", "", "", "", f"failed: {swing}"])
+                if level in failures:
+                    sweep.append([corner, f"{level:+.1f}", "", "", "", "", "", "",
+                                  f"failed: {failures[level]}"])
                     continue
+                result, swing = results[level]
                 sweep.append([corner, f"{level:+.1f}", f"{result.sndr_db:.2f}", f"{result.sfdr_db:.2f}",
                               f"{result.enob:.2f}", f"{swing['x1_peak']:.3f}", f"{swing['x2_peak']:.3f}",
                               f"{swing['beyond_table']:.0f}", "ok"])
 
-            # Bits of the peak for the datasheet's spectrum
+            # Bits of the best level for the datasheet's spectrum
             bits, _ = modulator.run("peak", model.TONE_LEAD_IN + model.TONE_SAMPLES,
-                                    amplitude=10 ** (best / 20), code=code, enable=True)
+                                    amplitude=10 ** (best / 20), frequency=model.TONE_FREQUENCY,
+                                    code=code, enable=True)
             text = "".join(str(bit) for bit in bits[model.TONE_LEAD_IN:])
             (modulator.folder / "peak.txt").write_text(f"{stamp}, {corner}, {best:+.2f} dBFS\n{text}\n")
 
@@ -561,9 +572,12 @@ def sndr_sweep(arguments):
              f"SNDR, SFDR and ENOB are taken in the {model.BAND / 1e3:g} kHz band with a Hann window. "
              "The OTA noise is an estimate from .noise. 0 dBFS is a 1 V differential peak.", ""]
     lines += heading("1 Peak")
-    lines += list_table(f"The peak of each corner is held against the specification's {limit:g} dB.",
-                        ["Corner", "Peak SNDR (dB)", "At (dBFS)", "SFDR there (dB)", "Code",
-                         "Met", "Parameters"], peaks)
+    lines += list_table("The peak of each corner is taken as the sndr bench takes it. The best level "
+                        "of the sweep is run again with four other noise seeds, the peak SNDR is the "
+                        "power mean of the five runs and the SFDR the lowest of them. Each is held "
+                        f"against the specification's {limit:g} dB.",
+                        ["Corner", "Peak SNDR (dB)", "At (dBFS)", "SFDR there (dB)",
+                         "Best single run (dB)", "Code", "Met", "Parameters"], peaks)
     lines += heading("2 Sweep")
     lines += list_table("Every level of the sweep follows, failed runs included. An OTA output "
                         "beyond the range of its characterised gain table is extrapolated along the "
@@ -598,11 +612,13 @@ def cal_sweep(arguments):
 
     limit = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}["calibration"]["max"]
     stamp = run_stamp("model")
-    worst, sweep, model_points = [], [], {}
+    worst, sweep, model_points, runner = [], [], {}, None
     with model_log("cal_sweep") as log:
         for corner in arguments.corners:
             parameters, source = corner_parameters(arguments.config, corner, arguments.from_runs, log)
-            modulator = model.Model(parameters, Path("build").resolve() / "records" / "cal_sweep" / corner)
+            modulator = model.Model(parameters, Path("build").resolve() / "records" / "cal_sweep" / corner,
+                                    runner=runner)
+            runner = modulator.runner
             residuals = []
             for offset in offsets(arguments.step):
                 try:
@@ -676,39 +692,37 @@ def mismatch_model(arguments):
         folder = Path("build").resolve() / "records" / "mismatch_model"
         nominal = model.Model(parameters, folder / "nominal")
         code = nominal.calibrate(0.0)
-        results = {}
-        for level in SWEEP_LEVELS:
-            if level >= -12:
-                try:
-                    results[level], _ = nominal.tone(level, code, measure)
-                except MeasurementError:
-                    results[level] = None
-        centre = peak_level(results)
+        results, _ = tones(nominal, [level for level in SWEEP_LEVELS if level >= -12], code, measure)
+        if not results:
+            raise MeasurementError("no level of the nominal model has an SNDR")
+        centre = max(results, key=lambda level: results[level][0].sndr_db)
+        levels = [centre + step for step in SEED_STEPS]
 
         for seed in range(1, arguments.seeds + 1):
             try:
-                sample = model.Model(parameters, folder / f"seed_{seed}", mismatch_seed=seed)
+                sample = model.Model(parameters, folder / f"seed_{seed}", mismatch_seed=seed,
+                                     runner=nominal.runner)
                 chosen = sample.calibrate(0.0)
-                levels = {}
-                for step in SEED_STEPS:
-                    try:
-                        levels[centre + step], _ = sample.tone(centre + step, chosen, measure)
-                    except MeasurementError:
-                        levels[centre + step] = None
-                best = peak_level(levels)
+                results, _ = tones(sample, levels, chosen, measure)
+                peak = peak_figures(model, sample, results, chosen, measure)
                 mean = sample.transfer_mean(0.0)
             except MeasurementError as error:
                 seeds.append((seed, None, None, None, None, str(error)))
                 continue
-            seeds.append((seed, levels[best].sndr_db, best, mean, chosen, None))
+            seeds.append((seed, peak["peak_sndr_db"], peak["peak_amplitude_dbfs"], mean, chosen, None))
 
     peaks = [seed[1] for seed in seeds if seed[1] is not None]
     means = [seed[3] for seed in seeds if seed[3] is not None]
     rows = []
     for name, values, unit in (("Peak SNDR", peaks, "dB"), ("sinc2 mean at 0 V", means, "")):
+        if not values:
+            rows.append([name, f"0 of {len(seeds)}", "", "", "", "", unit])
+            continue
         stats = summary(values)
         rows.append([name, f"{stats['count']} of {len(seeds)}", f"{stats['mean']:.4g}",
                      f"{stats['sigma']:.4g}", f"{stats['least']:.4g}", f"{stats['greatest']:.4g}", unit])
+    limit = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}["sndr"]["min"]
+    under = sum(1 for peak in peaks if peak < limit)
     table = [[str(seed), f"{peak:.2f}", f"{mean:.5f}", f"{best:+.1f}", str(chosen), "ok"]
              if error is None else [str(seed), "", "", "", "", f"failed: {error}"]
              for seed, peak, best, mean, chosen, error in seeds]
@@ -717,14 +731,17 @@ def mismatch_model(arguments):
              "Generated by ``make mismatch-model`` (tools/bridgeadc/records.py). Do not edit.", "",
              f"{stamp}: the modulator's model at tt with its parameters from "
              f"``signoff sim signoff/modulator.toml sndr --corner tt`` ({source}), drawn with "
-             f"{arguments.seeds} mismatch seeds of its capacitors. Each seed is calibrated on the "
-             "model at zero bridge offset, its peak SNDR is the best of the levels "
-             f"{', '.join(f'{centre + step:+.1f}' for step in SEED_STEPS)} dBFS about the nominal "
-             f"peak at {centre:+.1f} dBFS, and its sinc2 mean is taken over the transfer bench's "
-             "128 cycles at zero input with the offset array disabled.", ""]
+             f"{arguments.seeds} mismatch seeds and the same noise seeds for each. Each seed is "
+             "calibrated on the model at zero bridge offset. Its peak SNDR is taken as the sndr "
+             "bench takes it (the power mean of five noise seeds at the best level) over the levels "
+             f"{', '.join(f'{level:+.1f}' for level in levels)} dBFS about the nominal peak at "
+             f"{centre:+.1f} dBFS. Its sinc2 mean is taken over the transfer bench's 128 cycles at "
+             "zero input with the offset array disabled.", ""]
     lines += heading("1 Summary")
     lines += list_table("The table gives both figures over the seeds that have a value.",
                         ["Figure", "Seeds", "Mean", "Sigma", "Least", "Greatest", "Unit"], rows)
+    lines += [f"{under} of {len(peaks)} seeds with a peak fall under the specification's {limit:g} dB, "
+              "a row that is held at ss_hot.", ""]
     lines += heading("2 Seeds")
     lines += list_table("Every seed follows, failed runs included.",
                         ["Seed", "Peak SNDR (dB)", "sinc2 mean at 0 V", "Peak at (dBFS)", "Code",
