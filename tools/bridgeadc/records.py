@@ -19,6 +19,7 @@ if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bridgeadc.bitstream import MeasurementError, sinc2_mean  # noqa: E402
+from bridgeadc.calibration import LEAD_IN, READOUT, SEARCH, UNTRIMMED  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SEED   = re.compile(r"^\.options?\b.*\bseed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
@@ -441,7 +442,7 @@ SEED_STEPS = [-1.5, -1.0, -0.5, 0.0, 0.5, 1.0]
 CORNER_ORDER = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
 # Lead-in, untrimmed, search and read-out, as on the transistors
-CALIBRATION_CYCLES = 32 + 32 + 144 + 64
+CALIBRATION_CYCLES = LEAD_IN + UNTRIMMED + SEARCH + READOUT
 
 
 def offsets(step):
@@ -455,8 +456,6 @@ def offsets(step):
 def calibration_figures(bits, vref=1.0):
     """Untrimmed offset and residual in mV from the bits of a calibration
     run, read in the transistor bench's windows."""
-    from bridgeadc.calibration import LEAD_IN, READOUT, SEARCH, UNTRIMMED
-
     bits = np.asarray(bits)
     readout = LEAD_IN + UNTRIMMED + SEARCH
     if bits.size < readout + READOUT:
@@ -493,14 +492,14 @@ def corner_parameters(config_path, corner, from_runs, log):
     folder = Path("build") / "signoff" / f"{name}.sim.sndr" / "spec" / "sndr" / corner
     started = datetime.now(timezone.utc).timestamp()
     if not from_runs:
-        # signoff sim exits non-zero on a missed row too, so the bench
-        # counts as run when it left fresh parameters.
+        # The exit status of signoff sim follows the rows as well as the
+        # run, so the bench counts as run when it leaves new parameters.
         run_bench(config_path, "sndr", corner, 0, log)
     found = sorted(folder.rglob("parameters.json"))
     if len(found) != 1:
         raise MeasurementError(f"{len(found)} parameter files in {folder}, one expected")
     if not from_runs and found[0].stat().st_mtime < started:
-        raise MeasurementError(f"the sndr bench at {corner} wrote no new parameters (build/{log.name})")
+        raise MeasurementError(f"the sndr bench at {corner} wrote no new parameters ({log.name})")
     return json.loads(found[0].read_text()), found[0]
 
 
