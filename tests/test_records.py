@@ -4,8 +4,10 @@
 
 import math
 import sys
+from collections import namedtuple
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,12 +15,21 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from bridgeadc import MeasurementError  # noqa: E402
 from bridgeadc.records import (  # noqa: E402
+    calibration_figures,
+    list_table,
     misses,
+    offsets,
+    peak_figures,
     read_figures,
+    read_list_tables,
     read_rows,
     read_seed,
+    read_values,
     sample_figures,
+    split_where,
     summary,
+    tones,
+    transistor_calibration,
     worst_sample,
 )
 
@@ -121,3 +132,174 @@ def test_post_step_figures_are_read(tmp_path):
 def test_missing_sample_folder_fails(tmp_path):
     with pytest.raises(MeasurementError):
         sample_figures(tmp_path, "clockgen", "tt", 1)
+
+
+# ---- records read back -------------------------------------------------------
+
+RECORD = """Title
+=====
+
+The table follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Value
+   * - tt
+     - 1.5
+
+Text between.
+
+.. list-table::
+
+   * - ss_hot
+     - failed: no tone
+"""
+
+
+def test_list_tables_read():
+    assert read_list_tables(RECORD) == [[["Corner", "Value"], ["tt", "1.5"]],
+                                        [["ss_hot", "failed: no tone"]]]
+
+
+def test_list_table_cell_without_row_fails():
+    with pytest.raises(MeasurementError):
+        read_list_tables(".. list-table::\n\n     - 1.5\n")
+
+
+VALUES = """row,where,value,unit,netlist
+calibration,tt offset=0.35,0.0,mV,schematic
+calibration,ss_hot offset=0.35,1.89394,mV,schematic
+calibration,tt offset=0.35,0.0,mV,schematic
+transfer_mismatch,tt vin=0.0 sample 2,0.000961538,,schematic
+"""
+
+
+def test_values_read_once_each(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    rows = read_values(path)
+    assert [(row["row"], row["where"], row["value"]) for row in rows] == [
+        ("calibration", "tt offset=0.35", 0.0),
+        ("calibration", "ss_hot offset=0.35", 1.89394),
+        ("transfer_mismatch", "tt vin=0.0 sample 2", 0.000961538)]
+    assert rows[1]["unit"] == "mV" and rows[1]["netlist"] == "schematic"
+
+
+@pytest.mark.parametrize("text", ["", "name,value\ncalibration,1\n",
+                                  VALUES + "calibration,tt offset=0.0,1.2.3,mV,schematic\n",
+                                  VALUES + "calibration,tt,1.0\n"],
+                         ids=["empty", "other_header", "garbled_value", "short_line"])
+def test_bad_values_fail(tmp_path, text):
+    path = tmp_path / "values.csv"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        read_values(path)
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(OSError):
+        read_values(tmp_path / "values.csv")
+
+
+def test_places_split():
+    assert split_where("tt vin=-0.5") == ("tt", {"vin": -0.5}, None)
+    assert split_where("tt vin=0.0 sample 2") == ("tt", {"vin": 0.0}, 2)
+    assert split_where("ff_cold") == ("ff_cold", {}, None)
+    with pytest.raises(MeasurementError):
+        split_where("tt vin=low")
+    with pytest.raises(MeasurementError):
+        split_where("tt garbled")
+
+
+def test_quoted_place_read(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES + 'ota1_offset,"tt, sigma of 8 samples",0.4018,mV,schematic\n')
+    assert read_values(path)[-1]["where"] == "tt, sigma of 8 samples"
+
+
+# ---- model sweeps ------------------------------------------------------------
+
+def test_offsets_hold_both_ends_and_zero():
+    points = offsets(0.005)
+    assert len(points) == 161
+    assert points[0] == -0.4 and points[-1] == 0.4 and 0.0 in points
+    assert points[1] == pytest.approx(-0.395)
+    with pytest.raises(MeasurementError):
+        offsets(0.03)
+
+
+def calibration_bits():
+    """Lead-in and search high. The untrimmed window is low but for its
+    fifth cycle (weight 5), the read-out low but for its eleventh (weight 11)."""
+    bits = np.ones(272, dtype=int)
+    bits[32:64] = 0
+    bits[36] = 1
+    bits[208:272] = 0
+    bits[218] = 1
+    return bits
+
+
+UNTRIMMED_MV = (-272 + 2 * 5) / 272 * 1e3
+RESIDUAL_MV = (1056 - 2 * 11) / 1056 * 1e3
+
+
+def test_calibration_windows_known_answer():
+    assert calibration_figures(calibration_bits()) == (pytest.approx(UNTRIMMED_MV),
+                                                       pytest.approx(RESIDUAL_MV))
+
+    # The untrimmed offset keeps its sign, the residual is a magnitude
+    assert calibration_figures(1 - calibration_bits()) == (pytest.approx(-UNTRIMMED_MV),
+                                                           pytest.approx(RESIDUAL_MV))
+
+
+def test_calibration_run_too_short_fails():
+    with pytest.raises(MeasurementError):
+        calibration_figures(calibration_bits()[:271])
+
+
+def test_calibration_windows_do_not_shift():
+    shifted = np.concatenate([[0], calibration_bits()])
+    untrimmed, residual = calibration_figures(shifted)
+    assert untrimmed != pytest.approx(UNTRIMMED_MV)
+    assert residual != pytest.approx(RESIDUAL_MV)
+
+
+SNDR = namedtuple("SNDR", "sndr_db")
+
+
+class FakeModulator:
+    def tone(self, level, code, measure):
+        if level > -1:
+            raise MeasurementError("overload")
+        return SNDR(measure(level)), {"code": code}
+
+
+def test_tones_keep_failures_apart():
+    results, failures = tones(FakeModulator(), [-6.0, -3.0, 0.0], 7, lambda level: 90 + level)
+    assert results == {-6.0: (SNDR(84.0), {"code": 7}), -3.0: (SNDR(87.0), {"code": 7})}
+    assert failures == {0.0: "overload"}
+
+
+def test_peak_without_any_level_fails():
+    with pytest.raises(MeasurementError):
+        peak_figures(None, FakeModulator(), {}, 7, None)
+
+
+def test_transistor_calibration_points(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "calibration,ss_hot offset=0.35,1.9,mV,schematic\n"
+                    "calibration_typical,tt offset=-0.35,5.7,mV,schematic\n"
+                    "untrimmed_typical,tt offset=-0.35,-345.6,mV,schematic\n"
+                    "calibration,tt offset=0.35 sample 1,3.0,mV,schematic\n"
+                    "transfer,tt vin=0.5,0.0014,,schematic\n")
+    points = transistor_calibration(path)
+    assert points == {("ss_hot", 0.35): {"netlist": "schematic", "residual": 1.9},
+                      ("tt", -0.35): {"netlist": "schematic", "residual": 5.7, "untrimmed": -345.6}}
+
+
+def test_list_table_reads_back():
+    lines = list_table("The table follows.", ["Corner", "Value"], [["tt", "1.0"], ["ss_hot", ""]])
+    assert read_list_tables("\n".join(lines)) == [[["Corner", "Value"], ["tt", "1.0"], ["ss_hot", ""]]]
