@@ -21,6 +21,7 @@ from bridgeadc.bitstream import (  # noqa: E402
     sample_bits,
     sinc2_mean,
 )
+from bridgeadc.model import sndr_command, transfer_model_figures  # noqa: E402
 from bridgeadc.offset import correction_per_code, step_figures  # noqa: E402
 from bridgeadc.settling import settle_time, step_settling  # noqa: E402
 from bridgeadc.stress import (  # noqa: E402
@@ -126,6 +127,8 @@ def transfer(columns, arguments):
     print_figure("mean", mean)
     print_figure("mean_error", abs(mean - arguments.vin / arguments.vref))
     print_figure("cycles", counted.size)
+    for name, value in transfer_model_figures(arguments.dir, arguments.vin, mean).items():
+        print_figure(name, value)
 
 
 def calibration(columns, arguments):
@@ -266,6 +269,10 @@ def stress(inputs, arguments):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
+    # The model's bench reads only its environment.
+    if (argv if argv is not None else sys.argv[1:])[:1] == ["sndr"]:
+        return sndr_command()
+
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="folder with bits.txt and run.log (default $SIGNOFF_DIR)")
