@@ -10,7 +10,7 @@
 .param vcmv   = 1.5
 .param span   = @SPAN@
 .param steps  = @STEPS@
-.param tstart = 400n
+.param tstart = {50n + period}
 
 VDD    vdd    0  {vdd}
 VSS    vss    0  0
@@ -29,7 +29,8 @@ RSTRBB strbbs strbb  1k
 VRST   rsts   0  pwl(0 0 300n 0 301n {vdd})
 RRST   rsts   rstb  1k
 
-* the threshold is the ramp level at the rise of the strobe that flips D
+* The ramp starts at a strobe, so the strobes on both slopes meet the
+* same levels and a comparator without hysteresis reads none.
 VRAMP  vd     0  pwl(0 {-span} {tstart} {-span}
 +                    {tstart+steps*period} {span}
 +                    {tstart+2*steps*period} {-span})

@@ -748,3 +748,53 @@ Output common mode following the bit pattern on the drawn OTA A
    strip 0.25 um beyond its plate's edge, which gave two TopMetal1 width
    errors in the DRC; the tracks were shifted 0.3 um to keep each strip
    inside its plate.
+
+Model characterisation
+======================
+
+OTA transfer points landing on a latched solution
+   *Failure:* the first OTA DC deck held each output level with its own
+   operating point (alterparam and op in a loop). From 0.4 V of
+   differential output up, OTA A's operating point came out with the
+   output pinned at 3.27 V and 4 to 14 V across the inputs, and with
+   reltol 1e-7 and abstol 1e-15 every point went through gmin and source
+   stepping (470 CPU-s at tt).
+   *Cause:* a servo built from controlled sources has a second DC
+   solution with the OTA saturated, and a fresh operating point at each
+   level may start nearer to it.
+   *Fix:* one DC sweep of the servo's target from zero to each end, so
+   that each point starts from its neighbour's solution, at reltol 1e-6
+   and vntol 1e-9. Both OTAs then take 4 CPU-s, and OTA A's gain from
+   the slope matches the AC gain of the ota1_dc bench within 0.1 dB.
+
+Step response too long for the characterisation budget
+   *Failure:* the first step deck ran both integrators through seven
+   cycles at a 0.5 ns maximum step and took 128 CPU-s at ss_hot, more
+   than twice the budget of the whole characterisation.
+   *Cause:* OTA A's extracted netlist holds 168 devices, which dominate
+   every time point.
+   *Fix:* one cycle from the operating point, in which u = +1 and D low
+   step x1 by 0.5 V while the second integrator samples a held x1 of
+   0.5 V and steps by 0.5 V in the same phase 2, at a 1 ns maximum step
+   (30 CPU-s). The first step from the operating point gave the same
+   figures as the third of the longer run (15.6 ns and 113 V/us against
+   15.6 ns and 111 V/us at ss_hot).
+
+Parameters silently dropped by the Verilator build of the model
+   *Failure:* the model gave the same bits under Icarus and Verilator
+   with an ideal parameter set only after a change to the reader: the
+   Verilator build kept the noise on although the file turned it off.
+   *Cause:* for a line with fewer values than its format, Verilator's
+   $sscanf returns a count that the reader took for a blank line.
+   *Fix:* each kind of line is read with its own format, and the model
+   stops unless every parameter is given exactly once. Icarus was not
+   kept, since it took 27 s for 65536 cycles against 0.2 s.
+
+Comparator hysteresis read below zero
+   *Failure:* the comparator deck read -0.16 mV of hysteresis at tt,
+   ss_hot and ss_cold.
+   *Cause:* the strobes met the rising and the falling ramp at levels a
+   tenth of a step apart, which the 0.2 mV resolution turned into a
+   negative reading.
+   *Fix:* the ramp starts at a strobe, so both slopes meet the same
+   levels. ff_cold then read 0.0005 mV.

@@ -116,6 +116,9 @@ module modulator_model (
     // Parameter file
     // ------------------------------------------------------------------------
 
+    localparam int SCALARS = 32;
+    int seen [string];
+
     task automatic read_parameters(input string path);
         integer fd, fields;
         string  key;
@@ -137,38 +140,43 @@ module modulator_model (
             else
                 fields = $sscanf(line, "%s %f", key, first) + 1;
             if (fields != 3) $fatal(1, "modulator_model: %s: too few values for %s", path, key);
-            if (key == "vref") vref = first;
-            else if (key == "period") period = first;
-            else if (key == "temperature") temperature = first;
-            else if (key == "noise_on") noise_on = first;
-            else if (key == "cs") cs = first;
-            else if (key == "cd") cd = first;
-            else if (key == "ci") ci = first;
-            else if (key == "ca_unit") ca_unit = first;
-            else if (key == "cp") cp = first;
-            else if (key == "cs2") cs2 = first;
-            else if (key == "cd2") cd2 = first;
-            else if (key == "ci2") ci2 = first;
-            else if (key == "cs_units") cs_units = first;
-            else if (key == "cd_units") cd_units = first;
-            else if (key == "ci_units") ci_units = first;
-            else if (key == "unit_sigma") unit_sigma = first;
-            else if (key == "ca_unit_sigma") ca_unit_sigma = first;
-            else if (key == "ota1_white") ota1_white = first;
-            else if (key == "ota1_flicker") ota1_flicker = first;
-            else if (key == "ota1_slew") ota1_slew = first;
-            else if (key == "ota1_tau") ota1_tau = first;
-            else if (key == "ota1_delay") ota1_delay = first;
-            else if (key == "ota2_slew") ota2_slew = first;
-            else if (key == "ota2_tau") ota2_tau = first;
-            else if (key == "ota2_delay") ota2_delay = first;
-            else if (key == "phase1_time") phase1_time = first;
-            else if (key == "phase2_time") phase2_time = first;
-            else if (key == "ota1_output_c") ota1_output_c = first;
-            else if (key == "comparator_offset") comparator_offset = first;
+            if (key != "ota1_point" && key != "ota2_point") begin
+                if (seen.exists(key)) $fatal(1, "modulator_model: %s: %s given twice", path, key);
+                seen[key] = 1;
+            end
+
+            if      (key == "vref")                  vref = first;
+            else if (key == "period")                period = first;
+            else if (key == "temperature")           temperature = first;
+            else if (key == "noise_on")              noise_on = first;
+            else if (key == "cs")                    cs = first;
+            else if (key == "cd")                    cd = first;
+            else if (key == "ci")                    ci = first;
+            else if (key == "ca_unit")               ca_unit = first;
+            else if (key == "cp")                    cp = first;
+            else if (key == "cs2")                   cs2 = first;
+            else if (key == "cd2")                   cd2 = first;
+            else if (key == "ci2")                   ci2 = first;
+            else if (key == "cs_units")              cs_units = first;
+            else if (key == "cd_units")              cd_units = first;
+            else if (key == "ci_units")              ci_units = first;
+            else if (key == "unit_sigma")            unit_sigma = first;
+            else if (key == "ca_unit_sigma")         ca_unit_sigma = first;
+            else if (key == "ota1_white")            ota1_white = first;
+            else if (key == "ota1_flicker")          ota1_flicker = first;
+            else if (key == "ota1_slew")             ota1_slew = first;
+            else if (key == "ota1_tau")              ota1_tau = first;
+            else if (key == "ota1_delay")            ota1_delay = first;
+            else if (key == "ota2_slew")             ota2_slew = first;
+            else if (key == "ota2_tau")              ota2_tau = first;
+            else if (key == "ota2_delay")            ota2_delay = first;
+            else if (key == "phase1_time")           phase1_time = first;
+            else if (key == "phase2_time")           phase2_time = first;
+            else if (key == "ota1_output_c")         ota1_output_c = first;
+            else if (key == "comparator_offset")     comparator_offset = first;
             else if (key == "comparator_hysteresis") comparator_hysteresis = first;
-            else if (key == "noise_seed") noise_seed = longint'(first);
-            else if (key == "mismatch_seed") mismatch_seed = longint'(first);
+            else if (key == "noise_seed")            noise_seed = longint'(first);
+            else if (key == "mismatch_seed")         mismatch_seed = longint'(first);
             else if (key == "ota1_point") begin
                 if (ota1_points == MAX_POINTS) $fatal(1, "modulator_model: %s: too many points", path);
                 ota1_out[ota1_points] = first;
@@ -184,6 +192,8 @@ module modulator_model (
             else $fatal(1, "modulator_model: %s: unknown parameter %s", path, key);
         end
         $fclose(fd);
+        if (seen.num() != SCALARS)
+            $fatal(1, "modulator_model: %s: %0d of the %0d parameters given", path, seen.num(), SCALARS);
         if (ota1_points < 2 || ota2_points < 2)
             $fatal(1, "modulator_model: %s: each OTA needs at least two transfer points", path);
     endtask
@@ -368,7 +378,7 @@ module modulator_model (
 
     always @(negedge clk) begin
         real input_p, dac_p, dac_n, array_p, array_n, ktc_p, ktc_n, ota_noise;
-        real x1_ideal, x2_ideal, c1_all, c1_held, c2_all, ci_mean, ci2_series;
+        real x1_ideal, x2_ideal, c1_all, c1_held, c2_all, ci_mean;
         real kt;
 
         kt = BOLTZMANN * temperature * noise_on;
@@ -403,13 +413,12 @@ module modulator_model (
                       - (c1_all - ci_mean) * ota_noise / ci_mean;
 
         // Second integrator on the x1 held in phase 1
-        ci2_series = ci2;
         c2_all   = ci2 + cs2 + cd2;
         x2_ideal = x2 + (cs2 * x1_sampled - cd2 * vref * v) / ci2
                       + $sqrt(4.0 * kt * (cs2 + cd2)) * gaussian(STREAM_KTC2) / ci2;
 
         x1 = transfer(1, x1, x1_ideal, ci_mean, c1_all, c1_held);
-        x2 = transfer(2, x2, x2_ideal, ci2_series, c2_all, ci2);
+        x2 = transfer(2, x2, x2_ideal, ci2, c2_all, ci2);
 
         x1_peak = (x1 > x1_peak) ? x1 : ((-x1 > x1_peak) ? -x1 : x1_peak);
         x2_peak = (x2 > x2_peak) ? x2 : ((-x2 > x2_peak) ? -x2 : x2_peak);

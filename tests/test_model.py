@@ -223,6 +223,8 @@ def test_mismatch_draw_moves_the_loop(tmp_path, binary):
     lambda text: text + "gain 80\n",
     lambda text: text.replace("ci2                    1", "ci2"),
     lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("ota2_point")),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("cd2 ")),
+    lambda text: text + "cd2 1e-12\n",
 ])
 def test_garbled_parameters_fail(ideal_model, tmp_path, change):
     garbled = tmp_path / "garbled.txt"

@@ -166,7 +166,7 @@ PERIOD = 390.625e-9
 SUPPLY = 3.0
 
 
-def comparator_run(rising, falling, span=2e-3, steps=20, start=400e-9):
+def comparator_run(rising, falling, span=2e-3, steps=20, start=50e-9 + PERIOD):
     """A comparator that goes high above rising and low below falling, on a
     triangle from -span to +span and back, one strobe a period at 50 ns."""
     time = np.arange(0, start + (2 * steps + 1) * PERIOD, 0.5e-9)
@@ -191,6 +191,12 @@ def test_comparator_thresholds_known_answer(rising, falling):
     assert found_rising == pytest.approx(rising, abs=resolution / 2 + 1e-9)
     assert found_falling == pytest.approx(falling, abs=resolution / 2 + 1e-9)
     assert found_rising > found_falling
+
+
+def test_comparator_without_hysteresis_reads_none():
+    found_rising, found_falling = comparator_thresholds(*comparator_run(0.13e-3, 0.13e-3), SUPPLY)
+    assert found_rising - found_falling == pytest.approx(0.0, abs=1e-9)
+    assert found_rising == pytest.approx(0.13e-3, abs=0.1e-3)
 
 
 def test_comparator_thresholds_refuse_a_threshold_beyond_the_ramp():
