@@ -49,6 +49,7 @@ XLDB   db     vss  cap_cmim w=11.5u l=11.5u
 
 .control
 set noaskquit
+set num_threads=1
 save v(strb) v(d) v(vd)
 run
 set wr_singlescale

@@ -71,6 +71,7 @@ RCMI  CMI    XINT.XOTA.CMC 1e9
 
 .control
 set noaskquit
+set num_threads=1
 set height=100000
 set width=200
 noise v(outp,outn) VTEST dec 5 10 1e8

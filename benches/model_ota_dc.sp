@@ -45,6 +45,7 @@ RCMS  CMS    XDUT.CMC 1e9
 
 .control
 set noaskquit
+set num_threads=1
 set height=100000
 set width=200
 dc VOD 0 @SPAN@ @STEP@

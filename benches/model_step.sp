@@ -73,6 +73,7 @@ xwx2n  x2n  0  cparasitic c=40f
 
 .control
 set noaskquit
+set num_threads=1
 save v(phi1) v(phi2) v(x1p) v(x1n) v(x2p) v(x2n)
 run
 set wr_singlescale

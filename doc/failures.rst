@@ -787,8 +787,11 @@ Parameters silently dropped by the Verilator build of the model
    *Cause:* for a line with fewer values than its format, Verilator's
    $sscanf returns a count that the reader took for a blank line.
    *Fix:* each kind of line is read with its own format, and the model
-   stops unless every parameter is given exactly once. Icarus was not
-   kept, since it took 27 s for 65536 cycles against 0.2 s.
+   stops unless it reads one line for each parameter. Both builds now
+   give the same bits with every effect on (test_model.py). The SNDR
+   sweep runs the Verilator build, since Icarus took 27 s for 65536
+   cycles against 0.2 s, and the transfer comparison runs Icarus, which
+   builds at once where Verilator takes 12 CPU-s.
 
 Comparator hysteresis read below zero
    *Failure:* the comparator deck read -0.16 mV of hysteresis at tt,

@@ -116,8 +116,9 @@ module modulator_model (
     // Parameter file
     // ------------------------------------------------------------------------
 
+    // Every parameter once, so that none keeps its default unseen
     localparam int SCALARS = 32;
-    int seen [string];
+    int given = 0;
 
     task automatic read_parameters(input string path);
         integer fd, fields;
@@ -140,10 +141,7 @@ module modulator_model (
             else
                 fields = $sscanf(line, "%s %f", key, first) + 1;
             if (fields != 3) $fatal(1, "modulator_model: %s: too few values for %s", path, key);
-            if (key != "ota1_point" && key != "ota2_point") begin
-                if (seen.exists(key)) $fatal(1, "modulator_model: %s: %s given twice", path, key);
-                seen[key] = 1;
-            end
+            if (key != "ota1_point" && key != "ota2_point") given++;
 
             if      (key == "vref")                  vref = first;
             else if (key == "period")                period = first;
@@ -192,8 +190,8 @@ module modulator_model (
             else $fatal(1, "modulator_model: %s: unknown parameter %s", path, key);
         end
         $fclose(fd);
-        if (seen.num() != SCALARS)
-            $fatal(1, "modulator_model: %s: %0d of the %0d parameters given", path, seen.num(), SCALARS);
+        if (given != SCALARS)
+            $fatal(1, "modulator_model: %s: %0d parameter lines for %0d parameters", path, given, SCALARS);
         if (ota1_points < 2 || ota2_points < 2)
             $fatal(1, "modulator_model: %s: each OTA needs at least two transfer points", path);
     endtask

@@ -75,7 +75,7 @@ def binary(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def ideal_model(tmp_path_factory, binary):
-    return Model(ideal_parameters(), tmp_path_factory.mktemp("ideal"), noise=False, binary=binary)
+    return Model(ideal_parameters(), tmp_path_factory.mktemp("ideal"), noise=False, runner=binary)
 
 
 def in_band_power(bits):
@@ -136,7 +136,7 @@ def test_low_gain_leaks_the_first_integrator(tmp_path, binary):
     # the input.
     parameters = ideal_parameters()
     parameters["ota1"] = {"output": [-2.0, 2.0], "input": [-0.02, 0.02]}
-    model = Model(parameters, tmp_path, noise=False, binary=binary)
+    model = Model(parameters, tmp_path, noise=False, runner=binary)
     bits, _ = model.run("leak", 20000, offset=0.5)
     assert np.mean(2.0 * bits[1000:] - 1.0) < 0.5 - 1e-3
 
@@ -144,7 +144,7 @@ def test_low_gain_leaks_the_first_integrator(tmp_path, binary):
 def test_slow_settling_changes_the_bits(tmp_path, binary):
     parameters = ideal_parameters()
     parameters["steps"]["x1"] = {"slew": 5e6, "tau": 40e-9, "delay": 20e-9}
-    model = Model(parameters, tmp_path, noise=False, binary=binary)
+    model = Model(parameters, tmp_path, noise=False, runner=binary)
     bits, _ = model.run("slow", 4000, offset=0.3137)
     assert not np.array_equal(bits, ideal_loop(np.full(4000, 0.3137)))
 
@@ -158,7 +158,7 @@ def noisy_model(folder, binary, **changes):
     for key, value in changes.items():
         group, name = key.split("__")
         parameters[group][name] = value
-    return Model(parameters, folder, binary=binary)
+    return Model(parameters, folder, runner=binary)
 
 
 def test_ktc_noise_known_answer(tmp_path, binary):
@@ -179,7 +179,7 @@ def test_ota_white_noise_known_answer(tmp_path, binary):
     parameters["corner"]["temp"] = -273.15
     parameters["ota1_noise"].update(white=white, cp=parasitic)
     parameters["steps"]["x1"]["tau"] = tau
-    model = Model(parameters, tmp_path, binary=binary)
+    model = Model(parameters, tmp_path, runner=binary)
     bits, _ = model.run("white", CYCLES)
     factor = (2e-12 + 2e-12 + 15 * 53e-15 + parasitic) / 2e-12
     expected = white / (4 * tau) * factor ** 2 * BAND * 2 * CLOCK_PERIOD
@@ -209,8 +209,8 @@ def test_mismatch_draw_moves_the_loop(tmp_path, binary):
     parameters = ideal_parameters()
     for branch in parameters["capacitor_sides"].values():
         branch["unit_sigma"] = 0.05
-    nominal = Model(parameters, tmp_path / "nominal", noise=False, binary=binary)
-    drawn = Model(parameters, tmp_path / "drawn", noise=False, mismatch_seed=3, binary=binary)
+    nominal = Model(parameters, tmp_path / "nominal", noise=False, runner=binary)
+    drawn = Model(parameters, tmp_path / "drawn", noise=False, mismatch_seed=3, runner=binary)
     assert np.array_equal(nominal.run("dc", 4000, offset=0.3137)[0], ideal_loop(np.full(4000, 0.3137)))
     assert not np.array_equal(drawn.run("dc", 4000, offset=0.3137)[0], ideal_loop(np.full(4000, 0.3137)))
 
@@ -230,12 +230,24 @@ def test_garbled_parameters_fail(ideal_model, tmp_path, change):
     garbled = tmp_path / "garbled.txt"
     garbled.write_text(change(parameter_lines(ideal_parameters(), noise=False)))
     with pytest.raises(MeasurementError):
-        run(ideal_model.binary, garbled, tmp_path, "garbled", 100)
+        run(ideal_model.runner, garbled, tmp_path, "garbled", 100)
 
 
 def test_missing_parameters_fail(ideal_model, tmp_path):
     with pytest.raises(MeasurementError):
-        run(ideal_model.binary, tmp_path / "absent.txt", tmp_path, "absent", 100)
+        run(ideal_model.runner, tmp_path / "absent.txt", tmp_path, "absent", 100)
+
+
+def test_icarus_gives_the_same_bits(tmp_path, binary):
+    parameters = ideal_parameters()
+    parameters["corner"]["temp"] = 1e4
+    parameters["ota1_noise"].update(white=(20e-9) ** 2, flicker=1e-11, cp=1.5e-12)
+    parameters["steps"]["x1"] = {"slew": 100e6, "tau": 15e-9, "delay": 20e-9}
+    verilator = Model(parameters, tmp_path / "verilator", runner=binary)
+    icarus = Model(parameters, tmp_path / "icarus", simulator="icarus")
+    settings = {"amplitude": 0.5, "frequency": 1000.0, "code": 9, "enable": True}
+    assert np.array_equal(verilator.run("tone", 3000, **settings)[0], icarus.run("tone", 3000, **settings)[0])
+    assert verilator.calibrate(0.2) == icarus.calibrate(0.2)
 
 
 def test_deck_header_takes_the_lines_before_the_cells():

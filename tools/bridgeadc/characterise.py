@@ -199,7 +199,7 @@ def measure_capacitors(folder, header, netlist, branches):
     for index, (w, l) in enumerate(shapes):
         body.append(f"V{index} n0 m{index} DC 0")
         body.append(f"XC{index} m{index} 0 cap_cmim w={w}u l={l}u")
-    body += [".control", "set noaskquit", "ac lin 1 1e6 1e6",
+    body += [".control", "set noaskquit", "set num_threads=1", "ac lin 1 1e6 1e6",
              "print " + " ".join(f"mag(i(v{index}))" for index in range(len(shapes))), ".endc", ".end"]
     text = run_deck(folder, "capacitors", header, netlist, "\n".join(body) + "\n")
 

@@ -54,19 +54,30 @@ TRANSFER_COUNT   = 128
 # Build and parameters
 # ----------------------------------------------------------------------------
 
-def build(folder):
-    """Compile the model, its bench and cal_ctrl with Verilator into folder."""
+def build(folder, simulator="verilator"):
+    """Compile the model, its bench and cal_ctrl into folder. Returns the
+    command that runs it. Verilator takes about 12 CPU-s to build and runs
+    65536 cycles in 0.2 s; Icarus builds at once and takes 27 s for the
+    same run, so it serves the short runs."""
     folder = Path(folder)
-    objects = folder / "verilator"
-    command = ["verilator", "--binary", "--timing", "-O3", "--build-jobs", "1", "-Wno-fatal",
-               "--top-module", "model_bench", "-Mdir", str(objects), "-o", "model_bench",
-               *map(str, SOURCES)]
+    if simulator == "verilator":
+        objects = folder / "verilator"
+        command = ["verilator", "--binary", "--timing", "-O3", "--build-jobs", "1", "-Wno-fatal",
+                   "--top-module", "model_bench", "-Mdir", str(objects), "-o", "model_bench",
+                   *map(str, SOURCES)]
+        program = objects / "model_bench"
+        runner = [str(program)]
+    elif simulator == "icarus":
+        program = folder / "model_bench.vvp"
+        command = ["iverilog", "-g2012", "-s", "model_bench", "-o", str(program), *map(str, SOURCES)]
+        runner = ["vvp", "-n", str(program)]
+    else:
+        raise MeasurementError(f"unknown simulator {simulator}")
     with open(folder / "build.log", "w") as log:
         done = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
-    binary = objects / "model_bench"
-    if done.returncode != 0 or not binary.is_file():
-        raise MeasurementError(f"the model did not build (see {folder / 'build.log'})")
-    return binary
+    if done.returncode != 0 or not program.is_file():
+        raise MeasurementError(f"the model did not build with {simulator} (see {folder / 'build.log'})")
+    return runner
 
 
 def parameter_lines(parameters, noise_seed=1, mismatch_seed=0, noise=True):
@@ -132,7 +143,7 @@ def read_summary(path):
     return figures
 
 
-def run(binary, parameter_file, folder, name, cycles, amplitude=0.0, frequency=1000.0,
+def run(runner, parameter_file, folder, name, cycles, amplitude=0.0, frequency=1000.0,
         offset=0.0, calibrate=False, code=0, enable=False, noise_seed=None):
     """One model run; returns DOUT at every falling edge (0 or 1) and the
     run's summary."""
@@ -140,7 +151,7 @@ def run(binary, parameter_file, folder, name, cycles, amplitude=0.0, frequency=1
     bits_path, summary_path = folder / f"{name}.bits", folder / f"{name}.summary"
     for path in (bits_path, summary_path):
         path.unlink(missing_ok=True)
-    command = [str(binary), f"+parameters={parameter_file}", f"+cycles={int(cycles)}",
+    command = [*runner, f"+parameters={parameter_file}", f"+cycles={int(cycles)}",
                f"+bits={bits_path}", f"+summary={summary_path}", f"+amplitude={amplitude:.12e}",
                f"+frequency={frequency:.12e}", f"+offset={offset:.12e}",
                f"+calibrate={int(calibrate)}", f"+code={int(code)}", f"+enable={int(enable)}",
@@ -159,16 +170,17 @@ def run(binary, parameter_file, folder, name, cycles, amplitude=0.0, frequency=1
 class Model:
     """The model built and parameterised in one folder."""
 
-    def __init__(self, parameters, folder, noise_seed=1, mismatch_seed=0, noise=True, binary=None):
+    def __init__(self, parameters, folder, noise_seed=1, mismatch_seed=0, noise=True, runner=None,
+                 simulator="verilator"):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.parameters = parameters
         self.parameter_file = self.folder / "model_parameters.txt"
         self.parameter_file.write_text(parameter_lines(parameters, noise_seed, mismatch_seed, noise))
-        self.binary = binary or build(self.folder)
+        self.runner = runner or build(self.folder, simulator)
 
     def run(self, name, cycles, **settings):
-        return run(self.binary, self.parameter_file, self.folder, name, cycles, **settings)
+        return run(self.runner, self.parameter_file, self.folder, name, cycles, **settings)
 
     def calibrate(self, offset=0.0):
         """Code that cal_ctrl picks on the model for a bridge offset."""
@@ -287,7 +299,7 @@ def model_difference(directory, vin, transistor_mean):
     header = folder / "header.spice"
     header.write_text(deck_header(deck.read_text()))
     parameters = characterise(header, cells, folder / "characterisation")
-    model = Model(parameters, folder / "model")
+    model = Model(parameters, folder / "model", simulator="icarus")
     if not math.isfinite(vin):
         raise MeasurementError(f"input {vin} is not a number")
     return model.transfer_mean(vin) - transistor_mean
