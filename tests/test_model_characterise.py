@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 from bridgeadc import MeasurementError  # noqa: E402
 from bridgeadc.characterise import (  # noqa: E402
     branch_instances,
+    run_deck,
     comparator_thresholds,
     noise_fit,
     ota_transfer,
@@ -241,3 +242,43 @@ def test_branch_instances_refuse_a_missing_cell():
     text = (CASES / "model_cells.spice").read_text().replace("int2_sc", "other")
     with pytest.raises(MeasurementError, match="int2_sc"):
         branch_instances(subcircuits(text))
+
+
+# ----------------------------------------------------------------------------
+# ngspice runs
+# ----------------------------------------------------------------------------
+
+RC_DECK = """vin in 0 DC 0 AC 1
+r1 in out 1k
+c1 out 0 1n
+.control
+set noaskquit
+ac lin 1 159.155e3 159.155e3
+print mag(v(out))
+.endc
+.end
+"""
+
+
+def deck_inputs(folder):
+    header, netlist = folder / "header.spice", folder / "cells.spice"
+    header.write_text(".temp 27\n.param vdd=3.3\n")
+    netlist.write_text("* no cells\n")
+    return header, netlist
+
+
+def test_run_deck_returns_the_output(tmp_path):
+    header, netlist = deck_inputs(tmp_path)
+    text = run_deck(tmp_path, "rc", header, netlist, RC_DECK)
+    value = float(text.split("mag(v(out)) =")[1].split()[0])
+    assert value == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+
+
+@pytest.mark.parametrize("change", [
+    lambda deck: deck.replace("r1 in out 1k", "r1 in out"),
+    lambda deck: deck.replace("print mag(v(out))", "print mag(v(absent))"),
+])
+def test_run_deck_fails_on_a_broken_deck(tmp_path, change):
+    header, netlist = deck_inputs(tmp_path)
+    with pytest.raises(MeasurementError):
+        run_deck(tmp_path, "broken", header, netlist, change(RC_DECK))

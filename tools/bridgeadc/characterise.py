@@ -38,7 +38,8 @@ TAIL_TOP, TAIL_BOTTOM = 0.2, 0.002
 SLOPE_WINDOW = 2e-9
 
 LOG_ERRORS = re.compile(r"(?im)^\s*(error\b.*|.*timestep too small.*|.*simulation\(s\) aborted.*|"
-                        r".*transient op started.*|.*no such vector.*|.*unknown model.*)$")
+                        r".*transient op started.*|.*no such vector.*|.*unknown model.*|"
+                        r".*is not available or has zero length.*)$")
 
 
 # ----------------------------------------------------------------------------
