@@ -13,11 +13,9 @@ import numpy as np
 
 from .bitstream import MeasurementError, falling_edges, read_columns
 
-ROOT = Path(__file__).resolve().parents[2]
+ROOT    = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
-SPICE = ROOT / "spice"
-
-BOLTZMANN = 1.380649e-23
+SPICE   = ROOT / "spice"
 
 # OTA outputs held by the DC decks, V differential. OTA A reaches about
 # 0.8 V in the loop near full scale and OTA B about 1.2 V.
@@ -31,7 +29,7 @@ CAP_MATCHING = 0.01
 
 # Band of the noise fits and of the summing-node ratio, Hz
 NOISE_FIT_BAND = (10.0, 1e6)
-RATIO_BAND = (1e5, 1e6)
+RATIO_BAND     = (1e5, 1e6)
 
 # Step fit: the tail between these fractions of the step
 TAIL_TOP, TAIL_BOTTOM = 0.2, 0.002
@@ -519,6 +517,8 @@ def summary(parameters):
         "ota1_flicker_1k_estimate_nv": math.sqrt(noise["flicker"] / 1e3) * 1e9,
         "ota1_noise_1k_estimate_nv": noise["density_1k"] * 1e9,
         "summing_node_parasitic_ff": noise["cp"] * 1e15,
+        "ota1_noise_factor": (capacitors["cs"] + capacitors["cd"] + capacitors["ca"] + noise["cp"])
+                             / capacitors["cs"],
         "int1_slew_v_per_us": steps["x1"]["slew"] * 1e-6,
         "int1_tau_ns": steps["x1"]["tau"] * 1e9,
         "int1_delay_ns": steps["x1"]["delay"] * 1e9,
