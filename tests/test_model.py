@@ -11,7 +11,6 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
 from bridgeadc import MeasurementError  # noqa: E402
