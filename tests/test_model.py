@@ -22,6 +22,7 @@ from bridgeadc.model import (  # noqa: E402
     parameter_lines,
     run,
     sndr_figures,
+    transfer_model_figures,
 )
 
 BOLTZMANN = 1.380649e-23
@@ -247,6 +248,23 @@ def test_icarus_gives_the_same_bits(tmp_path, binary):
     settings = {"amplitude": 0.5, "frequency": 1000.0, "code": 9, "enable": True}
     assert np.array_equal(verilator.run("tone", 3000, **settings)[0], icarus.run("tone", 3000, **settings)[0])
     assert verilator.calibrate(0.2) == icarus.calibrate(0.2)
+
+
+@pytest.mark.parametrize("corner, seed", [(None, None), ("tt", "2")])
+def test_no_model_outside_a_nominal_signoff_run(monkeypatch, tmp_path, corner, seed):
+    for name, value in (("SIGNOFF_CORNER", corner), ("SIGNOFF_SEED", seed)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    assert transfer_model_figures(tmp_path, 0.5, 0.5) == {}
+
+
+def test_nominal_signoff_run_without_its_deck_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    with pytest.raises(MeasurementError, match="run.sp"):
+        transfer_model_figures(tmp_path, 0.5, 0.5)
 
 
 def test_deck_header_takes_the_lines_before_the_cells():

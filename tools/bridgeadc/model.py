@@ -330,8 +330,10 @@ def sndr_command():
 
 
 def transfer_model_figures(directory, vin, transistor_mean):
-    """model_difference for a nominal transfer run. A mismatch sample
-    (SIGNOFF_SEED set) runs no model, since no model row reads one."""
-    if os.environ.get("SIGNOFF_SEED"):
+    """model_difference for a nominal transfer run under signoff. A
+    mismatch sample (SIGNOFF_SEED a number) runs no model, since no model
+    row reads one. Nor does a run outside signoff (no SIGNOFF_CORNER),
+    where no model row waits for the figure."""
+    if not os.environ.get("SIGNOFF_CORNER") or os.environ.get("SIGNOFF_SEED"):
         return {}
     return {"model_difference": model_difference(directory, vin, transistor_mean)}
