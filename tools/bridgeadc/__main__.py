@@ -19,6 +19,7 @@ COMMANDS = {
     "settling":    "bridgeadc.int1_step",
     "offset":      "bridgeadc.ofs_sweep",
     "stress":      "bridgeadc.overstress",
+    "sndr":        "bridgeadc.sndr",
 }
 
 USAGE = f"usage: bridgeadc {{{','.join(COMMANDS)}}} [options]"

@@ -4,6 +4,7 @@
 
 from bridgeadc import post
 from bridgeadc.bitstream import sample_bits, sinc2_mean
+from bridgeadc.model import transfer_model_figures
 
 # Cycle window, in falling edges of CLK
 LEAD_IN = 32
@@ -20,6 +21,9 @@ def measure(arguments):
     post.print_figure("mean", mean)
     post.print_figure("mean_error", abs(mean - arguments.vin / arguments.vref))
     post.print_figure("cycles", counted.size)
+
+    for name, value in transfer_model_figures(arguments.dir, arguments.vin, mean).items():
+        post.print_figure(name, value)
 
 
 def main(argv=None):
