@@ -788,7 +788,8 @@ Parameters silently dropped by the Verilator build of the model
    $sscanf returns a count that the reader took for a blank line.
    *Fix:* each kind of line is read with its own format, and the model
    stops unless it reads one line for each parameter. Both builds now
-   give the same bits with every effect on (test_model.py). The SNDR
+   give the same bits with noise, settling and the array on
+   (test_model.py). The SNDR
    sweep runs the Verilator build, since Icarus took 27 s for 65536
    cycles against 0.2 s, and the transfer comparison runs Icarus, which
    builds at once where Verilator takes 12 CPU-s.
