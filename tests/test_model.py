@@ -295,3 +295,27 @@ def test_sndr_figures_take_the_best_level_in_both_orders(levels):
     assert figures["best_single_sndr_db"] == pytest.approx(83.0)
     assert figures["peak_sndr_db"] == pytest.approx(10 * math.log10(2 / (10 ** -8.3 + 10 ** -8.1)))
     assert figures["sfdr_db"] == pytest.approx(92.0)
+
+
+# ----------------------------------------------------------------------------
+# Transfer post's model figure
+# ----------------------------------------------------------------------------
+
+def test_model_difference_is_a_magnitude(monkeypatch, tmp_path):
+    from bridgeadc import model
+
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    monkeypatch.setattr(model, "model_difference", lambda directory, vin, mean: -0.003)
+    assert model.transfer_model_figures(tmp_path, 0.5, 0.5) == {"model_difference": 0.003}
+    monkeypatch.setattr(model, "model_difference", lambda directory, vin, mean: 0.002)
+    assert model.transfer_model_figures(tmp_path, 0.5, 0.5) == {"model_difference": 0.002}
+
+
+def test_no_model_in_a_mismatch_sample(monkeypatch, tmp_path):
+    from bridgeadc import model
+
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_SEED", "2")
+    monkeypatch.setattr(model, "model_difference", lambda directory, vin, mean: 1.0)
+    assert model.transfer_model_figures(tmp_path, 0.0, 0.0) == {}

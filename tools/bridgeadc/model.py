@@ -336,4 +336,6 @@ def transfer_model_figures(directory, vin, transistor_mean):
     where no model row waits for the figure."""
     if not os.environ.get("SIGNOFF_CORNER") or os.environ.get("SIGNOFF_SEED"):
         return {}
-    return {"model_difference": model_difference(directory, vin, transistor_mean)}
+    # A magnitude, as transfer.mean_error is, because the row holds it
+    # under a lone maximum
+    return {"model_difference": abs(model_difference(directory, vin, transistor_mean))}
