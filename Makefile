@@ -72,9 +72,16 @@ mismatch-model: deps layout
 	  --out doc/mismatch_model.rst
 
 # Plots are made outside CI, so matplotlib is installed here only.
-datasheet: deps
+# The loop gain and step curves come from runs of their benches made here.
+COMMIT = $(shell git describe --always --dirty)
+
+datasheet: deps layout
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
-	$(PYTHON) tools/datasheet_plots.py --values $(VALUES) --out doc/datasheet
+	$(SIGNOFF) sim signoff/modulator.toml ota1_loop --corner tt --samples 0
+	$(SIGNOFF) sim signoff/modulator.toml int1_step --corner tt --samples 0
+	$(PYTHON) tools/datasheet_plots.py --values $(VALUES) --out doc/datasheet \
+	  --loop-label "signoff sim of ota1_loop at tt, commit $(COMMIT)" \
+	  --step-label "signoff sim of int1_step at tt, commit $(COMMIT)"
 
 # ----------------------------------------------------------------------
 # Tests and sign-off

@@ -188,6 +188,9 @@ let tca_ph = 180/pi*cph(tca)
 let tcb_db = db(tcb)
 let tcb_ph = 180/pi*cph(tcb)
 print ta_db[0] ta_ph[0] tb_db[0] tb_ph[0] tca_db[0] tca_ph[0] tcb_db[0] tcb_ph[0]
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt ta_db ta_ph
 let loop_gain_10k_db = ta_db[0]
 echo "loop_gain_10k_db = $&loop_gain_10k_db"
 

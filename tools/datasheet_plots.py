@@ -16,7 +16,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from bridgeadc.bitstream import MeasurementError  # noqa: E402
+from bridgeadc.bitstream import MeasurementError, read_columns  # noqa: E402
 from bridgeadc.records import (  # noqa: E402
     read_list_tables,
     read_values,
@@ -223,7 +223,37 @@ def transistor_mismatch(sources, out):
            out / "mismatch_sigma.png")
 
 
+def loop_gain(sources, out):
+    folder = Path(sources.loop_run)
+    columns = read_columns(folder / "loop.txt", required=("frequency", "ta_db", "ta_ph"))
+    figure, gain = plt.subplots(figsize=SIZE)
+    phase = gain.twinx()
+    gain.semilogx(columns["frequency"], columns["ta_db"], label="gain")
+    phase.semilogx(columns["frequency"], columns["ta_ph"], color="tab:orange", label="phase")
+    gain.set_xlabel("frequency (Hz)")
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("phase (deg)", color="tab:orange")
+    finish(figure, gain, "OTA A loop gain with its integrator load, phase 1, extracted",
+           sources.loop_label, out / "ota1_loop.png")
+
+
+def integrator_step(sources, out):
+    folder = Path(sources.step_run)
+    columns = read_columns(folder / "step.txt", required=("time", "v(x1p)", "v(x1n)", "v(phi2)"))
+    figure, axes = plt.subplots(figsize=SIZE)
+    time = columns["time"] * 1e9
+    axes.plot(time, columns["v(x1p)"] - columns["v(x1n)"], label="x1, differential")
+    axes.plot(time, columns["v(phi2)"] / np.max(columns["v(phi2)"]), linewidth=0.6,
+              label="phi2, scaled")
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("V")
+    finish(figure, axes, "First integrator full-reference steps, extracted",
+           sources.step_label, out / "int1_step.png")
+
+
 PLOTS = {
+    "ota1_loop.png":       loop_gain,
+    "int1_step.png":       integrator_step,
     "sndr_amplitude.png":  sndr_against_amplitude,
     "spectrum_peak.png":   spectrum_at_peak,
     "cal_residual.png":    residual_against_offset,
@@ -243,6 +273,12 @@ def main(argv=None):
     parser.add_argument("--mismatch-model", default="doc/mismatch_model.rst")
     parser.add_argument("--values", default="build/signoff/modulator/spec/values.csv",
                         help="spec/values.csv of a sign-off run")
+    parser.add_argument("--loop-run", default="build/signoff/modulator.sim.ota1_loop/spec/ota1_loop/tt",
+                        help="run folder of the ota1_loop bench")
+    parser.add_argument("--loop-label", default="signoff sim of ota1_loop at tt")
+    parser.add_argument("--step-run", default="build/signoff/modulator.sim.int1_step/spec/int1_step/tt",
+                        help="run folder of the int1_step bench")
+    parser.add_argument("--step-label", default="signoff sim of int1_step at tt")
     parser.add_argument("--out", default="doc/datasheet")
     sources = parser.parse_args(argv)
     out = Path(sources.out)
