@@ -13,7 +13,7 @@ include mk/logic.mk
 include mk/layout.mk
 
 .PHONY: all deps convert check test signoff ofs-sweep mismatch crossings clean \
-        sndr-sweep cal-sweep mismatch-model datasheet
+        sndr-sweep cal-sweep mismatch-model datasheet figures
 
 all: cosim
 
@@ -28,13 +28,12 @@ deps:
 # Whole modulator at typical on one bridge input
 # ----------------------------------------------------------------------
 
-# signoff sim exits non-zero while a row of the transfer bench has no value
-# yet (the model's agreement), so the conversion counts as run when its
-# sinc2 mean error was printed.
-convert: deps cosim
+# The conversion prints the sinc2 mean, its error and the model's
+# difference from it.
+convert: deps cosim layout
 	@mkdir -p build
-	-$(SIGNOFF) sim signoff/modulator.toml transfer --corner tt --samples 0 --at vin=$(VIN) \
-	  2>&1 | tee build/convert.log
+	$(SIGNOFF) sim signoff/modulator.toml transfer --corner tt --samples 0 --at vin=$(VIN) \
+	  > build/convert.log 2>&1; status=$$?; cat build/convert.log; exit $$status
 	@grep -Eq 'mean_error=[0-9]' build/convert.log || \
 	  { echo "convert: the transfer run printed no sinc2 mean (build/convert.log)" >&2; exit 1; }
 
@@ -72,6 +71,11 @@ mismatch-model: deps layout
 	  --out doc/mismatch_model.rst
 
 # Plots are made outside CI, so matplotlib is installed here only.
+# Table of every sign-off figure for the datasheet, from a run's values
+# (RUN names that run).
+figures: deps
+	$(PYTHON) -m bridgeadc.figures $(VALUES) --run "$(RUN)" --out doc/datasheet_figures.rst
+
 # The loop gain and step curves come from runs of their benches made here.
 COMMIT = $(shell git describe --always --dirty)
 

@@ -156,3 +156,7 @@ def main(argv=None):
         return 1
     Path(arguments.out).write_text(text)
     return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
