@@ -96,7 +96,7 @@ Two commands do all the set-up on a fresh machine of the project's kind:
 
 | command | what it does |
 |---|---|
-| `make convert` | the whole modulator at typical on a 0.3 V bridge input (`VIN=...` to change), printing the sinc2 mean and its error |
+| `make convert` | the whole modulator at typical on a 0.3 V bridge input (`VIN=...` to change), printing the sinc2 mean, its error and the model's difference from it |
 | `make check` | the Python and logic tests, then `signoff run` on every configuration in signoff/ and `signoff lock` |
 
 Other targets are listed below.
@@ -108,14 +108,22 @@ Other targets are listed below.
 | `make mismatch` | 40 mismatch samples of each block bench at tt, recorded in doc/mismatch.rst |
 | `make crossings` | each block's shortest bench at the crossings of the operating ranges, recorded in doc/crossings.rst |
 | `make ofs-sweep` | the offset array code sweep at typical |
-| `make logic-test` | the calibration logic's Icarus bench |
+| `make sndr-sweep` | SNDR against input amplitude at tt and ss_hot on the model, recorded in doc/sndr_sweep.rst |
+| `make cal-sweep` | calibration residual against bridge offset over +-0.4 V at every corner on the model, recorded in doc/cal_sweep.rst |
+| `make mismatch-model` | 40 mismatch seeds of the model at tt, recorded in doc/mismatch_model.rst |
+| `make datasheet` | the datasheet's curves in doc/datasheet/ from the records and two block runs at tt |
+| `make figures VALUES=... RUN=...` | the datasheet's figure table from a sign-off run's spec/values.csv |
+| `make logic-test` | the calibration logic's Icarus bench of earlier work |
+| `make logic-bench`, `make logic-reset` | the self-checking bench of the calibration logic around a bitstream model of the loop, and its reset test |
+| `make flow` | cal_ctrl through the OpenROAD flow on SG13G2 into build/flow/, with its violations and slacks |
 | `make cosim` | the Verilator library of the calibration logic for d_cosim |
 
 The project needs these tools on the PATH: `signoff` (the sign-off
 command), ngspice 45 with the kit's OSDI models, Verilator, Icarus
 Verilog, Magic, Netgen and KLayout with the IHP SG13G2 kit under
-$PDK_ROOT, GNU make and Python 3 with numpy and pytest. `.ci/run` installs
-the Python packages and calls `make check`.
+$PDK_ROOT, OpenROAD-flow-scripts under $FLOW_HOME, GNU make and Python 3
+with numpy, scipy and pytest (matplotlib for `make datasheet` only).
+`.ci/run` installs the Python packages and calls `make check`.
 
 ## 4 Sign-off
 
@@ -168,10 +176,12 @@ The table below lists the project's folders.
 |---|---|
 | spice/ | one leaf cell a file, and the parents integrator1, integrator2 and modulator |
 | benches/ | ngspice decks of the sign-off benches |
-| rtl/ | calibration logic, its d_cosim wrapper and its Icarus bench |
-| tools/bridgeadc/ | measurements of the benches (sinc2 mean, settling, start-up, terminal voltages) |
+| rtl/ | calibration logic, its d_cosim wrapper and its Icarus benches |
+| tools/bridgeadc/ | measurements of the benches (sinc2 mean, settling, start-up, terminal voltages), the spectrum, the model's characterisation and runner, the records |
+| model/ | real-number SystemVerilog model of the modulator and its bench |
+| flow/ | OpenROAD flow settings, constraints and timing script of cal_ctrl |
 | tests/ | pytest tests, their cases and the planted faults |
 | layout/ | Magic Tcl scripts of the drawn cells |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners, outside CI |
-| doc/ | design review, design failures, mismatch and crossing records, layout pictures |
+| doc/ | datasheet and its curves, design review, design failures, mismatch, crossing and model records, layout pictures |
