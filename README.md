@@ -168,6 +168,17 @@ at ff_cold, stopped at 0.33 us. The CI run of b002cbe (calibration and start-up 
 every deck at 1e-4, did not finish within 120 minutes. The missed budgets are listed in signoff/pending as
 cpu_budget.
 
+The model, logic and flow benches are short. Their single runs of
+2026-12-24, timed with /usr/bin/time, are listed below.
+
+| bench or step | CPU-s | run |
+|---|---|---|
+| sndr at ss_hot (characterisation about 45, model build 12, sweep) | 61 | `signoff sim ... sndr --corner ss_hot`, commit 58929ea |
+| model part of the transfer post (characterisation and a 160-cycle model run) | 38 | the post run by hand on a tt transfer run folder, 58929ea |
+| flow (ORFS 125, DRC 5, timing 0.6 a corner) | 133 | `signoff sim ... flow`, commit a4d6e8c |
+| logic_bench, logic_reset | 2.0, 1.4 | `signoff sim`, commit a4d6e8c |
+| `make sndr-sweep`, `make cal-sweep`, `make mismatch-model` | 191, 266, 343 | commit 420ae8c |
+
 ## 6 Files
 
 The table below lists the project's folders.
