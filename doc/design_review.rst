@@ -51,7 +51,8 @@ severity, the fix taken and the sign-off row or test that covers it.
      - serious
      - Input devices of about 170 um^2 and long current sources, held to
        70 nV/rtHz differential at 1 kHz. The .noise figure is printed.
-     - ota1_dc.noise_nv_1k, sndr (model, not built yet)
+     - ota1_dc.noise_nv_1k, sndr (model), planted fault
+       ota1_small_input_pair
    * - R5
      - The CPU budget was 3.6 times too small, so the locked rows would
        need about 80 minutes on 8 cores.
@@ -89,9 +90,9 @@ severity, the fix taken and the sign-off row or test that covers it.
      - Every device with the whole supply across a junction or its
        gate uses a length of 0.5 um or more. The stress bench prints
        the peak terminal voltages at ff_cold against the 3.3 V rating.
-       The datasheet's statement of the overstress is not built yet.
-     - peak_vgs and peak_vds (printed), datasheet (listed in
-       signoff/pending)
+       The datasheet states the overstress with the stress bench's
+       peak figures.
+     - peak_vgs and peak_vds (printed), datasheet section 6
    * - R9
      - Nothing set the common mode of either OTA's summing nodes. The
        DAC bottom plates were only shorted in phase 1, so any level was
@@ -155,6 +156,7 @@ severity, the fix taken and the sign-off row or test that covers it.
        at three offsets at tt. ofs_sweep holds each code's correction
        through the first integrator. A DC transfer sweep with the array
        enabled is not run on transistors. The model's SNDR bench runs
-       with the array enabled and is not built yet.
+       with the array enabled at the code that the search picks on the
+       model.
      - calibration, calibration_typical, ofs_step_min, ofs_step_max,
-       sndr (not built yet)
+       sndr (model)
