@@ -1,10 +1,15 @@
 * ======================================================================
 * model_ota_dc.sp      OTA gain and input over the output swing
 * ======================================================================
-* The model's characterisation fills in @OTA@, @SPAN@ and @STEP@. A servo
-* holds the differential output at the level of VOD, which a DC sweep
-* moves from zero to each end in turn, so that every point starts from
-* its neighbour's solution. The gain is the slope of output over input.
+* The model's characterisation fills in @OTA@, @SPAN@, @STEP@ and @DRIVE@.
+* A servo holds the differential output at the level of VOD, which a DC
+* sweep moves from zero to each end in turn, so that every point starts
+* from its neighbour's solution. The gain is the slope of output over
+* input. The sweep runs on into saturation, where the servo's drive
+* levels off at @DRIVE@ so that the input pair stays near balance and
+* the output comes to rest at the OTA's own limit. A hundredth of the
+* servo's output passes beyond the level, since a drive that stops
+* dead leaves the solver without a slope there.
 
 .param vcmv = 1.5
 
@@ -30,8 +35,9 @@ XLN   OUTN   0      cap_cmim w=18.2u l=18.2u
 
 VOD   TARGET 0      0
 ESERV SERV   0      VOL='-10*(V(OUTP,OUTN)-V(TARGET))'
-EINP  INP    0      VOL='vcmv+V(SERV)/2'
-EINN  INN    0      VOL='vcmv-V(SERV)/2'
+.param drive = @DRIVE@
+EINP  INP    0      VOL='vcmv+(drive*tanh(V(SERV)/drive)+0.01*V(SERV))/2'
+EINN  INN    0      VOL='vcmv-(drive*tanh(V(SERV)/drive)+0.01*V(SERV))/2'
 
 * The CMFB node has no DC path with the clocks stopped.
 ECMS  CMS    0      VOL='V(VBN)+1000*(0.5*(V(OUTP)+V(OUTN))-vcmv)'
@@ -46,11 +52,15 @@ RCMS  CMS    XDUT.CMC 1e9
 .control
 set noaskquit
 set num_threads=1
-set height=100000
-set width=200
+set wr_singlescale
+set wr_vecnames
 dc VOD 0 @SPAN@ @STEP@
-print v(outp)-v(outn) v(inp)-v(inn)
+let output = v(outp)-v(outn)
+let needed = v(inp)-v(inn)
+wrdata @OTA@_rise.txt output needed
 dc VOD 0 -@SPAN@ -@STEP@
-print v(outp)-v(outn) v(inp)-v(inn)
+let output = v(outp)-v(outn)
+let needed = v(inp)-v(inn)
+wrdata @OTA@_fall.txt output needed
 .endc
 .end

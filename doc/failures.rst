@@ -819,3 +819,30 @@ Comparator hysteresis read below zero
    negative reading.
    *Fix:* the ramp starts at a strobe, so both slopes meet the same
    levels. ff_cold then read 0.0005 mV.
+
+OTA outputs without a limit in the model
+   *Failure:* the model's second integrator reached about 128 V at
+   0 dBFS, far beyond any OTA output, because the gain tables were
+   extrapolated along their end segments. An OTA that held less than
+   its table's span stopped the characterisation instead: with the bias
+   reference device at a quarter of its width (w = 1.25 um, so that every
+   mirror carries four times its current), the sndr bench at ss_hot
+   failed with "the servo did not hold the output over +-1.6 V (reached
+   -1.5988 to 1.5988 V)" and gave no figure.
+   *Cause:* the DC decks swept fixed spans and took a shortfall for a
+   failed run, and the model had no output range at all.
+   *Fix:* each OTA's servo sweep now runs over the whole 3 V of
+   differential swing with the servo's drive levelling off at 50 mV, and
+   the table ends where the OTA needs 10 mV at its input. That output is
+   the OTA's range, and the model clips its integrator there. Only a
+   range under 0.5 V fails. The nominal ranges are 2.41 V (OTA A) and
+   2.35 V (OTA B) at ss_hot and 2.68 V and 2.67 V at tt, and the fault
+   above now reads 1.74 V and 1.55 V and gives 82.9 dB in a run of the
+   sndr bench's steps on its characterised parameters.
+
+ngspice notes inside the printed DC rows
+   *Failure:* the wide DC sweep lost one row of 122 at ss_hot.
+   *Cause:* a note about gmin stepping, written to standard error during
+   the second sweep, landed in the middle of a printed row of the first,
+   since both streams share the log.
+   *Fix:* the DC deck writes each sweep with wrdata to a file of its own.

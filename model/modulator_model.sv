@@ -15,7 +15,7 @@ module modulator_model (
 
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real PI        = 3.14159265358979;
-    localparam int  MAX_POINTS  = 128;
+    localparam int  MAX_POINTS  = 256;
     localparam int  MAX_FLICKER = 32;
 
     // ------------------------------------------------------------------------
@@ -61,7 +61,8 @@ module modulator_model (
     real comparator_offset     = 0.0;
     real comparator_hysteresis = 0.0;
 
-    // OTA transfers: the differential input that holds each output
+    // OTA transfers: the differential input that holds each output, out
+    // to the ends of the OTA's output range
     int  ota1_points = 0;
     real ota1_out [0:MAX_POINTS-1];
     real ota1_in  [0:MAX_POINTS-1];
@@ -194,29 +195,43 @@ module modulator_model (
             $fatal(1, "modulator_model: %s: %0d parameter lines for %0d parameters", path, given, SCALARS);
         if (ota1_points < 2 || ota2_points < 2)
             $fatal(1, "modulator_model: %s: each OTA needs at least two transfer points", path);
+        for (int k = 1; k < ota1_points; k++)
+            if (ota1_out[k] <= ota1_out[k - 1] || ota1_in[k] <= ota1_in[k - 1])
+                $fatal(1, "modulator_model: %s: OTA A points do not rise", path);
+        for (int k = 1; k < ota2_points; k++)
+            if (ota2_out[k] <= ota2_out[k - 1] || ota2_in[k] <= ota2_in[k - 1])
+                $fatal(1, "modulator_model: %s: OTA B points do not rise", path);
+        if (ota1_out[0] >= 0.0 || ota1_out[ota1_points - 1] <= 0.0 ||
+            ota2_out[0] >= 0.0 || ota2_out[ota2_points - 1] <= 0.0)
+            $fatal(1, "modulator_model: %s: an OTA's output range does not hold zero", path);
     endtask
 
     // ------------------------------------------------------------------------
     // OTA transfer, settling and the comparator
     // ------------------------------------------------------------------------
 
-    // Input that holds the output x, linear between the characterised
-    // points and along the end segment beyond them
-    int beyond_table = 0;
+    // Output held within the OTA's range
+    function automatic real limited(input int ota, input real x);
+        real low, high;
+        low  = (ota == 1) ? ota1_out[0] : ota2_out[0];
+        high = (ota == 1) ? ota1_out[ota1_points - 1] : ota2_out[ota2_points - 1];
+        return (x < low) ? low : ((x > high) ? high : x);
+    endfunction
 
+    // Input that holds the output x, linear between the characterised
+    // points. The table ends at the OTA's output range, and an x beyond
+    // it takes the input at the end.
     function automatic real ota_input(input int ota, input real x);
         int  count, k;
         real x0, x1, e0, e1;
         count = (ota == 1) ? ota1_points : ota2_points;
+        x = limited(ota, x);
         k = 0;
         while (k < count - 2 && x > ((ota == 1) ? ota1_out[k + 1] : ota2_out[k + 1])) k++;
         x0 = (ota == 1) ? ota1_out[k]     : ota2_out[k];
         x1 = (ota == 1) ? ota1_out[k + 1] : ota2_out[k + 1];
         e0 = (ota == 1) ? ota1_in[k]      : ota2_in[k];
         e1 = (ota == 1) ? ota1_in[k + 1]  : ota2_in[k + 1];
-        if (x < ((ota == 1) ? ota1_out[0] : ota2_out[0]) ||
-            x > ((ota == 1) ? ota1_out[count - 1] : ota2_out[count - 1]))
-            beyond_table++;
         return e0 + (e1 - e0) * (x - x0) / (x1 - x0);
     endfunction
 
@@ -235,17 +250,23 @@ module modulator_model (
     endfunction
 
     // Integrator output after one transfer: charge balance on the summing
-    // node with the OTA input that holds the output, then settling
+    // node with the OTA input that holds the output, then settling. The
+    // output slews towards the whole target and stops at the range's end.
+    int beyond_table = 0;
+
     function automatic real transfer(input int ota, input real x_old, input real x_ideal,
                                      input real c_feedback, input real c_all, input real c_held);
-        real target;
+        real target, x_new;
         target = x_ideal;
         repeat (4)
             target = x_ideal + (c_held * ota_input(ota, x_old) - c_all * ota_input(ota, target))
                                / c_feedback;
         if (ota == 1)
-            return x_old + settle(target - x_old, ota1_slew, ota1_tau, phase2_time - ota1_delay);
-        return x_old + settle(target - x_old, ota2_slew, ota2_tau, phase2_time - ota2_delay);
+            x_new = x_old + settle(target - x_old, ota1_slew, ota1_tau, phase2_time - ota1_delay);
+        else
+            x_new = x_old + settle(target - x_old, ota2_slew, ota2_tau, phase2_time - ota2_delay);
+        if (limited(ota, x_new) != x_new) beyond_table++;
+        return limited(ota, x_new);
     endfunction
 
     // ------------------------------------------------------------------------

@@ -33,7 +33,7 @@ CYCLES = 1 << 15
 def ideal_parameters():
     """Parameters of the ideal loop: every capacitor nominal, OTAs of 300 dB,
     settling within picoseconds, an ideal comparator."""
-    line = {"output": [-2.0, 2.0], "input": [-2e-15, 2e-15]}
+    line = {"output": [-20.0, 20.0], "input": [-2e-14, 2e-14]}
     sides = {}
     for name, units in (("cs", 2), ("cd", 2), ("ci", 8)):
         for side in "pn":
@@ -56,15 +56,18 @@ def ideal_parameters():
     }
 
 
-def ideal_loop(inputs, correction=0.0):
+def ideal_loop(inputs, correction=0.0, ranges=((-math.inf, math.inf), (-math.inf, math.inf))):
     """The loop equations: x1 += 0.25 (u - v), x2 += 0.5 x1 - 0.25 v,
-    v = sign(x2) taken at the start of each cycle, D low at zero."""
+    v = sign(x2) taken at the start of each cycle, D low at zero, each
+    integrator clipped to its (low, high) range."""
+    (low1, high1), (low2, high2) = ranges
     x1 = x2 = 0.0
     bits = []
     for u in inputs:
         v = 1.0 if x2 > 0 else -1.0
         bits.append(int(v > 0))
         x1, x2 = x1 + 0.25 * (u - correction - v), x2 + 0.5 * x1 - 0.25 * v
+        x1, x2 = min(max(x1, low1), high1), min(max(x2, low2), high2)
     return np.array(bits)
 
 
@@ -147,6 +150,58 @@ def test_slow_settling_changes_the_bits(tmp_path, binary):
     model = Model(parameters, tmp_path, noise=False, runner=binary)
     bits, _ = model.run("slow", 4000, offset=0.3137)
     assert not np.array_equal(bits, ideal_loop(np.full(4000, 0.3137)))
+
+
+# ----------------------------------------------------------------------------
+# Output range
+# ----------------------------------------------------------------------------
+
+def ranged_parameters(first, second):
+    """Ideal parameters with each OTA's table ending at its (low, high)."""
+    parameters = ideal_parameters()
+    for name, (low, high) in (("ota1", first), ("ota2", second)):
+        parameters[name] = {"output": [low, 0.0, high], "input": [low * 1e-15, 0.0, high * 1e-15]}
+    return parameters
+
+
+def test_outputs_stop_at_the_range(tmp_path, binary):
+    ranges = ((-0.5, 0.45), (-0.3, 0.4))
+    model = Model(ranged_parameters(*ranges), tmp_path, noise=False, runner=binary)
+    inputs = 0.9 * np.sin(2 * np.pi * 1000.0 * np.arange(4000) * CLOCK_PERIOD)
+    bits, figures = model.run("clipped", 4000, amplitude=0.9, frequency=1000.0)
+    assert np.array_equal(bits, ideal_loop(inputs, ranges=ranges))
+    assert not np.array_equal(bits, ideal_loop(inputs))
+    assert figures["x1_peak"] == pytest.approx(0.5, abs=1e-9)
+    assert figures["x2_peak"] == pytest.approx(0.4, abs=1e-9)
+    assert figures["beyond_table"] > 0
+
+
+def test_range_ends_are_not_swapped(tmp_path, binary):
+    ranges = ((-0.9, 0.35), (-1.0, 0.25))
+    model = Model(ranged_parameters(*ranges), tmp_path, noise=False, runner=binary)
+    bits, _ = model.run("uneven", 4000, offset=0.3137)
+    swapped = tuple((-high, -low) for low, high in ranges)
+    assert np.array_equal(bits, ideal_loop(np.full(4000, 0.3137), ranges=ranges))
+    assert not np.array_equal(bits, ideal_loop(np.full(4000, 0.3137), ranges=swapped))
+
+
+def test_wide_range_clips_nothing(ideal_model):
+    _, figures = ideal_model.run("unclipped", 4000, amplitude=0.9, frequency=1000.0)
+    assert figures["beyond_table"] == 0
+    assert figures["x2_peak"] > 0.5
+
+
+@pytest.mark.parametrize("table", [
+    {"output": [0.4, -0.4], "input": [4e-16, -4e-16]},
+    {"output": [-0.4, 0.4], "input": [4e-16, -4e-16]},
+    {"output": [0.1, 0.4], "input": [1e-16, 4e-16]},
+])
+def test_table_out_of_order_fails(tmp_path, binary, table):
+    parameters = ideal_parameters()
+    parameters["ota2"] = table
+    model = Model(parameters, tmp_path, noise=False, runner=binary)
+    with pytest.raises(MeasurementError):
+        model.run("disordered", 100)
 
 
 # ----------------------------------------------------------------------------

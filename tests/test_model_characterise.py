@@ -18,9 +18,11 @@ from bridgeadc.characterise import (  # noqa: E402
     branch_instances,
     run_deck,
     comparator_thresholds,
+    held_points,
     noise_fit,
     ota_transfer,
     printed_rows,
+    read_sweeps,
     step_fit,
     subcircuits,
     summing_node_capacitance,
@@ -80,6 +82,99 @@ def test_printed_rows_skips_other_lines():
     text = "Index   v-sweep  out  in\n-----\n0\t0.0\t1e-3\t2e-3\t\n1\t0.1\tgarbled\t3\t\nnote\n"
     rows = printed_rows(text, 3)
     assert rows.shape == (1, 3)
+
+
+# ----------------------------------------------------------------------------
+# OTA output range
+# ----------------------------------------------------------------------------
+
+
+def saturating_rows(gain_db=60.0, edges=(-1.7, 2.2), offset=0.0, sign=1.0, span=3.0, step=0.05):
+    """DC sweep rows of an OTA whose input x / A0 / (1 - (x / edge)^2)
+    grows without bound towards the edge of each side, beyond which the
+    output rests just short of the edge."""
+    gain = 10 ** (gain_db / 20)
+    rows = []
+    for direction, edge in ((1.0, edges[1]), (-1.0, -edges[0])):
+        for target in np.arange(0, span + step / 2, step):
+            if target < 0.999 * edge:
+                output = direction * target
+                needed = output / gain / (1 - (target / edge) ** 2)
+            else:
+                output, needed = direction * 0.999 * edge, direction * 1.0
+            rows.append([direction * target, output, sign * needed + offset])
+    return np.array(rows)
+
+
+def range_edge(gain_db, edge, hold=10e-3):
+    """Output at which x / A0 / (1 - (x / edge)^2) equals hold."""
+    ratio = 1 / (10 ** (gain_db / 20) * hold)
+    return edge ** 2 * (-ratio + math.sqrt(ratio ** 2 + 4 / edge ** 2)) / 2
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.3e-3])
+def test_held_points_known_range(offset):
+    points, (low, high) = held_points(saturating_rows(offset=offset))
+    assert high == pytest.approx(range_edge(60.0, 2.2), abs=5e-3)
+    assert low == pytest.approx(-range_edge(60.0, 1.7), abs=5e-3)
+    assert points[0, 0] == low and points[-1, 0] == high
+    assert points[0, 1] == pytest.approx(offset - 10e-3) and points[-1, 1] == pytest.approx(offset + 10e-3)
+    assert np.all(np.abs(points[:, 1] - offset) <= 10e-3 + 1e-12)
+
+
+def test_held_points_keep_each_side_its_own():
+    _, (low, high) = held_points(saturating_rows(edges=(-2.2, 1.7)))
+    assert high == pytest.approx(range_edge(60.0, 1.7), abs=5e-3)
+    assert low == pytest.approx(-range_edge(60.0, 2.2), abs=5e-3)
+
+
+def test_held_points_catch_half_the_gain():
+    _, (_, high) = held_points(saturating_rows(gain_db=60.0 - 20 * math.log10(2)))
+    assert high == pytest.approx(range_edge(60.0 - 20 * math.log10(2), 2.2), abs=5e-3)
+    assert range_edge(60.0, 2.2) - high > 0.1
+
+
+def test_held_points_feed_the_gain_table():
+    points, _ = held_points(saturating_rows())
+    output, _, gain = ota_transfer(points)
+    assert gain[np.argmin(np.abs(output))] == pytest.approx(60.0, abs=0.1)
+    assert gain[-1] < 40.0
+
+
+def test_range_under_the_span_is_a_measurement():
+    _, (low, high) = held_points(saturating_rows(edges=(-0.9, 0.9)))
+    assert 0.5 < high < 0.9 and -0.9 < low < -0.5
+
+
+@pytest.mark.parametrize("rows", [
+    saturating_rows(sign=-1.0),
+    saturating_rows(edges=(-0.45, 2.2)),
+    saturating_rows(edges=(-30.0, 30.0), gain_db=120.0),
+    saturating_rows()[saturating_rows()[:, 0] >= 0],
+    np.where(np.arange(3) == 2, np.nan, saturating_rows()),
+    np.zeros((0, 3)),
+])
+def test_held_points_refuse_bad_sweeps(rows):
+    with pytest.raises(MeasurementError):
+        held_points(rows)
+
+
+def test_sweeps_read_from_the_deck_files():
+    rows = read_sweeps(CASES, "ota_sweep", span=3.0, step=0.25)
+    assert rows.shape == (26, 3)
+    _, (low, high) = held_points(rows)
+    assert high == pytest.approx(2.02, abs=1e-9)
+    assert low == pytest.approx(-1.62, abs=1e-9)
+
+
+def test_short_sweep_file_fails():
+    with pytest.raises(MeasurementError):
+        read_sweeps(CASES, "ota_short", span=3.0, step=0.25)
+
+
+def test_missing_sweep_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_sweeps(tmp_path, "ota_sweep", span=3.0, step=0.25)
 
 
 # ----------------------------------------------------------------------------

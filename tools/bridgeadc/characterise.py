@@ -17,9 +17,16 @@ ROOT    = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches"
 SPICE   = ROOT / "spice"
 
-# OTA outputs held by the DC decks, V differential. OTA A reaches about
-# 0.8 V in the loop near full scale and OTA B about 1.2 V.
-OTA1_SPAN, OTA2_SPAN, OTA_STEP = 1.4, 1.6, 0.05
+# OTA output sweep, V differential: the whole swing about the 1.5 V
+# common mode, in 50 mV steps. The servo's drive levels off at 50 mV.
+OTA_SPAN, OTA_STEP, OTA_DRIVE = 3.0, 0.05, 0.05
+
+# An OTA holds an output while the input it needs stays within 10 mV of
+# its offset. There its incremental gain has fallen to about 20 dB and
+# the output barely moves further, so the model clips each integrator at
+# that level. A range under 0.5 V leaves no room for the loop's swing
+# and is taken as a failed characterisation.
+HOLD_INPUT, LEAST_RANGE = 10e-3, 0.5
 
 # Comparator ramp, each way
 COMPARATOR_SPAN, COMPARATOR_STEPS = 2e-3, 20
@@ -228,35 +235,106 @@ def branch_values(branches, shapes):
 # OTA transfer
 # ----------------------------------------------------------------------------
 
+def held_points(rows, hold=HOLD_INPUT, least=LEAST_RANGE):
+    """(target, output, input) rows of the DC sweeps cut where the OTA
+    stops holding its output on each side, each side ending in the point
+    interpolated at exactly hold from the offset. Returns those points as
+    (output, input) rows and the range (low, high) in V."""
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] == 0 or rows.shape[1] != 3:
+        raise MeasurementError("no DC sweep points")
+    if not np.all(np.isfinite(rows)):
+        raise MeasurementError("the DC sweep gave a value that is not a number")
+    zero = rows[np.abs(rows[:, 0]) < 1e-12]
+    if zero.shape[0] == 0:
+        raise MeasurementError("the DC sweep has no point at zero output")
+    centre = (float(np.mean(zero[:, 1])), float(np.mean(zero[:, 2])))
+    offset = centre[1]
+
+    points, limits = [centre], []
+    for sign in (1.0, -1.0):
+        side = rows[sign * rows[:, 0] > 0]
+        side = side[np.argsort(sign * side[:, 0])]
+        if side.shape[0] < 2:
+            raise MeasurementError("the DC sweep has too few points on one side")
+        previous = centre
+        for _, output, needed in side:
+            if abs(needed - offset) < hold:
+                points.append((output, needed))
+                previous = (output, needed)
+                continue
+            if sign * (needed - offset) <= 0:
+                raise MeasurementError(f"the OTA needs {(needed - offset) * 1e3:+.2f} mV from its offset "
+                                       f"to hold {output:+.3f} V (input of the wrong sign)")
+            before = abs(previous[1] - offset)
+            share = (hold - before) / (abs(needed - offset) - before)
+            limit = previous[0] + share * (output - previous[0])
+            points.append((limit, previous[1] + share * (needed - previous[1])))
+            limits.append(limit)
+            break
+        else:
+            raise MeasurementError(f"the OTA held {side[-1, 1]:+.3f} V, the end of the sweep, "
+                                   f"within {hold * 1e3:g} mV, so its range was not reached")
+
+    high, low = limits
+    if not low < 0 < high:
+        raise MeasurementError(f"the OTA's output range {low:+.3f} to {high:+.3f} V does not "
+                               f"hold zero (output against input of the wrong sign)")
+    if min(-low, high) < least:
+        raise MeasurementError(f"the OTA holds only {low:+.3f} to {high:+.3f} V, under "
+                               f"{least:g} V each way")
+    return np.array(sorted(points)), (low, high)
+
+
 def ota_transfer(rows):
     """Sorted (output, input) points of the DC sweeps and the gain in dB at
     each, from the slope between its neighbours."""
-    if rows.size == 0 or rows.shape[1] != 3:
-        raise MeasurementError("no DC sweep points printed")
+    rows = np.asarray(rows, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] == 0 or rows.shape[1] not in (2, 3):
+        raise MeasurementError("no DC sweep points")
     points = {}
-    for _, output, needed in rows:
+    for output, needed in rows[:, -2:]:
         points[round(output, 6)] = (output, needed)
     ordered = np.array(sorted(points.values()))
     if ordered.shape[0] < 5:
         raise MeasurementError(f"only {ordered.shape[0]} DC points")
     output, needed = ordered[:, 0], ordered[:, 1]
+    if np.any(np.diff(needed) <= 0):
+        raise MeasurementError("the OTA's output does not rise with its input over the sweep")
     slope = np.gradient(output, needed)
-    if np.any(np.diff(needed) <= 0) or np.any(slope <= 0):
+    if np.any(slope <= 0):
         raise MeasurementError("the OTA's output does not rise with its input over the sweep")
     return output, needed, 20 * np.log10(slope)
 
 
-def characterise_ota(folder, header, netlist, cell, span):
-    body = fill("model_ota_dc.sp", {"OTA": cell, "SPAN": span, "STEP": OTA_STEP})
-    text = run_deck(folder, f"{cell}_dc", header, netlist, body)
-    output, needed, gain = ota_transfer(printed_rows(text, 3))
-    expected = 2 * round(span / OTA_STEP) + 1
-    if output.size != expected:
-        raise MeasurementError(f"{cell}: {output.size} DC points, {expected} expected")
-    if abs(output[0] + span) > 1e-3 or abs(output[-1] - span) > 1e-3:
-        raise MeasurementError(f"{cell}: the servo did not hold the output over +-{span} V "
-                               f"(reached {output[0]:.4f} to {output[-1]:.4f} V)")
-    return {"output": output.tolist(), "input": needed.tolist(), "gain_db": gain.tolist()}
+def read_sweeps(folder, cell, span=OTA_SPAN, step=OTA_STEP):
+    """(target, output, input) rows of both DC sweeps that the deck wrote."""
+    halves = []
+    for half, sign in (("rise", 1.0), ("fall", -1.0)):
+        path = Path(folder) / f"{cell}_{half}.txt"
+        if not path.is_file():
+            raise MeasurementError(f"the DC deck wrote no {path}")
+        columns = read_columns(path, required=("output", "needed"))
+        target = next(iter(columns.values()))
+        expected = np.arange(round(span / step) + 1) * step * sign
+        if target.size != expected.size or np.max(np.abs(target - expected)) > step / 100:
+            raise MeasurementError(f"{cell}_{half}.txt: {target.size} sweep points, "
+                                   f"{expected.size} expected from 0 to {sign * span:+g} V")
+        halves.append(np.column_stack([target, columns["output"], columns["needed"]]))
+    return np.vstack(halves)
+
+
+def characterise_ota(folder, header, netlist, cell):
+    body = fill("model_ota_dc.sp", {"OTA": cell, "SPAN": OTA_SPAN, "STEP": OTA_STEP, "DRIVE": OTA_DRIVE})
+    run_deck(folder, f"{cell}_dc", header, netlist, body)
+    rows = read_sweeps(folder, cell)
+    try:
+        points, (low, high) = held_points(rows)
+        output, needed, gain = ota_transfer(points)
+    except MeasurementError as error:
+        raise MeasurementError(f"{cell}: {error}") from None
+    return {"output": output.tolist(), "input": needed.tolist(), "gain_db": gain.tolist(),
+            "range": [low, high]}
 
 
 def gain_at(transfer, level):
@@ -475,8 +553,8 @@ def characterise(header, netlist, folder):
     capacitors["ca_unit"] = float(array_unit)
     capacitors["ca"] = 15 * float(array_unit)
 
-    ota1 = characterise_ota(folder, header, netlist, "ota1", OTA1_SPAN)
-    ota2 = characterise_ota(folder, header, netlist, "ota2", OTA2_SPAN)
+    ota1 = characterise_ota(folder, header, netlist, "ota1")
+    ota2 = characterise_ota(folder, header, netlist, "ota2")
     noise = characterise_noise(folder, header, netlist, capacitors)
     steps = characterise_steps(folder, header, netlist)
     comparator = characterise_comparator(folder, header, netlist, supply)
@@ -513,6 +591,8 @@ def summary(parameters):
         "ota1_offset_uv": float(np.interp(0.0, ota1["output"], ota1["input"])) * 1e6,
         "ota2_gain_0v_db": gain_at(ota2, 0.0),
         "ota2_gain_min_1v2_db": min(gain_at(ota2, -1.2), gain_at(ota2, 1.2)),
+        "ota1_range_v": min(-ota1["range"][0], ota1["range"][1]),
+        "ota2_range_v": min(-ota2["range"][0], ota2["range"][1]),
         "ota1_white_noise_estimate_nv": math.sqrt(noise["white"]) * 1e9,
         "ota1_flicker_1k_estimate_nv": math.sqrt(noise["flicker"] / 1e3) * 1e9,
         "ota1_noise_1k_estimate_nv": noise["density_1k"] * 1e9,
