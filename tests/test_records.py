@@ -16,6 +16,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 from bridgeadc import MeasurementError  # noqa: E402
 from bridgeadc.records import (  # noqa: E402
     calibration_figures,
+    comparator_offsets,
+    comparator_sample,
     list_table,
     misses,
     offsets,
@@ -132,6 +134,56 @@ def test_post_step_figures_are_read(tmp_path):
 def test_missing_sample_folder_fails(tmp_path):
     with pytest.raises(MeasurementError):
         sample_figures(tmp_path, "clockgen", "tt", 1)
+
+
+# ---- comparator samples of the model's seeds ----------------------------------
+
+@pytest.mark.parametrize("seed, samples, sample", [
+    (1, 16, 1), (16, 16, 16), (17, 16, 1), (33, 16, 1), (40, 16, 8), (40, 40, 40), (7, 3, 1),
+])
+def test_seed_takes_its_comparator_sample(seed, samples, sample):
+    assert comparator_sample(seed, samples) == sample
+
+
+@pytest.mark.parametrize("seed, samples", [(0, 16), (1, 0), (-3, 16)])
+def test_seed_without_a_sample_fails(seed, samples):
+    with pytest.raises(MeasurementError):
+        comparator_sample(seed, samples)
+
+
+def comparator_runs(root, logs):
+    (root / "signoff").mkdir()
+    (root / "signoff" / "bridge.toml").write_text('name = "bridge"\n')
+    for index, log in enumerate(logs, start=1):
+        folder = root / "build" / "signoff" / "bridge.sim.comparator" / "spec" / "comparator" / f"tt_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "run.sp").write_text(f".option seed={index}\n")
+        (folder / "run.log").write_text(log)
+    return Path("signoff") / "bridge.toml"
+
+
+def test_comparator_offsets_read_in_volts(tmp_path, monkeypatch):
+    config = comparator_runs(tmp_path, ["offset_mv = -6.17118\n", "offset_mv = 3.86936\n",
+                                        "Error: timestep too small\n"])
+    monkeypatch.chdir(tmp_path)
+    with open(tmp_path / "log", "w") as log:
+        offsets, seconds = comparator_offsets(config, 3, True, log)
+    assert offsets == {1: pytest.approx(-6.17118e-3), 2: pytest.approx(3.86936e-3), 3: None}
+    assert seconds is None
+
+
+def test_comparator_offsets_garbled_fail(tmp_path, monkeypatch):
+    config = comparator_runs(tmp_path, ["offset_mv = -6.2mV\n"])
+    monkeypatch.chdir(tmp_path)
+    with open(tmp_path / "log", "w") as log, pytest.raises(MeasurementError):
+        comparator_offsets(config, 1, True, log)
+
+
+def test_comparator_offsets_missing_sample_fails(tmp_path, monkeypatch):
+    config = comparator_runs(tmp_path, ["offset_mv = 1.0\n"])
+    monkeypatch.chdir(tmp_path)
+    with open(tmp_path / "log", "w") as log, pytest.raises(MeasurementError):
+        comparator_offsets(config, 2, True, log)
 
 
 # ---- records read back -------------------------------------------------------

@@ -3,10 +3,12 @@
 # ============================================================================
 
 import argparse
+import copy
 import csv
 import json
 import math
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -680,14 +682,70 @@ def cal_sweep(arguments):
     return 0
 
 
+# Comparator mismatch samples that the model's seeds take in turn. One
+# sample of the comparator bench costs about a CPU-minute, so 40 would
+# take over 40 CPU-minutes, and 16 keep the runs near 17.
+COMPARATOR_SAMPLES = 16
+
+
+def comparator_sample(seed, samples):
+    """Comparator sample that a model seed takes, both counted from 1.
+    Seed k takes sample k, and after the last sample the seeds start
+    again at the first."""
+    if seed < 1 or samples < 1:
+        raise MeasurementError(f"no comparator sample for seed {seed} of {samples} samples")
+    return (seed - 1) % samples + 1
+
+
+def comparator_offsets(config_path, samples, from_runs, log):
+    """Offset in V of each mismatch sample of the comparator bench at tt,
+    by sample number (None where a sample has none), and the CPU-s of the
+    run. Without from_runs the bench is run first, on two cores."""
+    config = tomllib.loads(Path(config_path).read_text())
+    name = config.get("name", Path(config_path).stem)
+    folder = Path("build") / "signoff" / f"{name}.sim.comparator" / "spec"
+    started = datetime.now(timezone.utc).timestamp()
+    seconds = None
+    if not from_runs:
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        command = ["signoff", "sim", str(config_path), "comparator", "--corner", "tt",
+                   "--samples", str(samples), "-j", "2"]
+        result = subprocess.run(command, capture_output=True, text=True)
+        log.write(f"$ {' '.join(command)}\n{result.stdout}{result.stderr}\n")
+        log.flush()
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+    # The exit status of signoff sim follows the rows as well as the runs,
+    # so each sample counts as run when its deck is new.
+    offsets = {}
+    for index, _, figures in sample_figures(folder, "comparator", "tt", samples):
+        deck = folder / "comparator" / f"tt_sample_{index}" / "run.sp"
+        if not from_runs and deck.stat().st_mtime < started:
+            raise MeasurementError(f"comparator sample {index} was not run again ({log.name})")
+        value = figures.get("offset_mv")
+        offsets[index] = value * 1e-3 if value is not None and math.isfinite(value) else None
+    return offsets, seconds
+
+
+def seed_row(seed):
+    if seed["error"] is not None:
+        return [str(seed["seed"]), str(seed["sample"]), seed["offset"], "", "", "", "",
+                f"failed: {seed['error']}"]
+    return [str(seed["seed"]), str(seed["sample"]), seed["offset"], f"{seed['peak']:.2f}",
+            f"{seed['mean']:.5f}", f"{seed['best']:+.1f}", str(seed["code"]), "ok"]
+
+
 def mismatch_model(arguments):
     from bridgeadc import model
     from bridgeadc.spectrum import measure
 
     stamp = run_stamp("model")
+    samples = arguments.comparator_samples
     seeds = []
     with model_log("mismatch_model") as log:
         parameters, source = corner_parameters(arguments.config, "tt", arguments.from_runs, log)
+        offsets, comparator_seconds = comparator_offsets(arguments.config, samples, arguments.from_runs, log)
         folder = Path("build").resolve() / "records" / "mismatch_model"
         nominal = model.Model(parameters, folder / "nominal")
         code = nominal.calibrate(0.0)
@@ -697,56 +755,84 @@ def mismatch_model(arguments):
         centre = max(results, key=lambda level: results[level][0].sndr_db)
         levels = [centre + step for step in SEED_STEPS]
 
-        for seed in range(1, arguments.seeds + 1):
+        for number in range(1, arguments.seeds + 1):
+            seed = {"seed": number, "sample": comparator_sample(number, samples), "offset": "",
+                    "error": None}
+            offset = offsets[seed["sample"]]
+            if offset is None:
+                seed["error"] = f"comparator sample {seed['sample']} printed no offset_mv"
+                seeds.append(seed)
+                continue
+            seed["offset"] = f"{offset * 1e3:+.3f}"
+            drawn = copy.deepcopy(parameters)
+            drawn["comparator"]["offset"] = offset
             try:
-                sample = model.Model(parameters, folder / f"seed_{seed}", mismatch_seed=seed,
+                sample = model.Model(drawn, folder / f"seed_{number}", mismatch_seed=number,
                                      runner=nominal.runner)
                 chosen = sample.calibrate(0.0)
                 results, _ = tones(sample, levels, chosen, measure)
                 peak = peak_figures(model, sample, results, chosen, measure)
                 mean = sample.transfer_mean(0.0)
             except MeasurementError as error:
-                seeds.append((seed, None, None, None, None, str(error)))
+                seed["error"] = str(error)
+                seeds.append(seed)
                 continue
-            seeds.append((seed, peak["peak_sndr_db"], peak["peak_amplitude_dbfs"], mean, chosen, None))
+            seed.update(peak=peak["peak_sndr_db"], best=peak["peak_amplitude_dbfs"], mean=mean, code=chosen)
+            seeds.append(seed)
 
-    peaks = [seed[1] for seed in seeds if seed[1] is not None]
-    means = [seed[3] for seed in seeds if seed[3] is not None]
+    done = [seed for seed in seeds if seed["error"] is None]
+    peaks = [seed["peak"] for seed in done]
+    means = [seed["mean"] for seed in done]
+    drawn_offsets = [value * 1e3 for value in offsets.values() if value is not None]
     rows = []
-    for name, values, unit in (("Peak SNDR", peaks, "dB"), ("sinc2 mean at 0 V", means, "")):
+    for name, values, unit, count in (("Peak SNDR", peaks, "dB", f"of {len(seeds)} seeds"),
+                                      ("sinc2 mean at 0 V", means, "", f"of {len(seeds)} seeds"),
+                                      ("Comparator offset", drawn_offsets, "mV", f"of {samples} samples")):
         if not values:
-            rows.append([name, f"0 of {len(seeds)}", "", "", "", "", unit])
+            rows.append([name, f"0 {count}", "", "", "", "", unit])
             continue
         stats = summary(values)
-        rows.append([name, f"{stats['count']} of {len(seeds)}", f"{stats['mean']:.4g}",
+        rows.append([name, f"{stats['count']} {count}", f"{stats['mean']:.4g}",
                      f"{stats['sigma']:.4g}", f"{stats['least']:.4g}", f"{stats['greatest']:.4g}", unit])
     limit = {row["name"]: row for row in tomllib.loads(LIMITS.read_text())["spec"]}["sndr"]["min"]
     under = sum(1 for peak in peaks if peak < limit)
-    table = [[str(seed), f"{peak:.2f}", f"{mean:.5f}", f"{best:+.1f}", str(chosen), "ok"]
-             if error is None else [str(seed), "", "", "", "", f"failed: {error}"]
-             for seed, peak, best, mean, chosen, error in seeds]
 
+    command = f"``signoff sim signoff/modulator.toml comparator --corner tt --samples {samples}``"
+    if arguments.seeds > samples:
+        reuse = (f"Seeds {samples + 1} to {arguments.seeds} take the samples again in the same order "
+                 f"(seed k takes sample k - {samples} and so on), since a sample of the comparator "
+                 "bench costs about a CPU-minute and 40 of them would take the record over 40 CPU-minutes.")
+    else:
+        reuse = "Every seed has a sample of its own."
+    cost = (f"The comparator runs took {comparator_seconds:.0f} CPU-s." if comparator_seconds is not None
+            else "The comparator samples were read from an earlier run of that command.")
     lines = ["Model mismatch at typical", "=========================", "",
              "Generated by ``make mismatch-model`` (tools/bridgeadc/records.py). Do not edit.", "",
              f"{stamp}: the modulator's model at tt with its parameters from "
              f"``signoff sim signoff/modulator.toml sndr --corner tt`` ({source}), drawn with "
-             f"{arguments.seeds} mismatch seeds and the same noise seeds for each. Each seed is "
-             "calibrated on the model at zero bridge offset. Its peak SNDR is taken as the sndr "
-             "bench takes it (the power mean of five noise seeds at the best level) over the levels "
-             f"{', '.join(f'{level:+.1f}' for level in levels)} dBFS about the nominal peak at "
-             f"{centre:+.1f} dBFS. Its sinc2 mean is taken over the transfer bench's 128 cycles at "
-             "zero input with the offset array disabled.", ""]
+             f"{arguments.seeds} mismatch seeds and the same noise seeds for each. Each seed draws "
+             "every unit capacitor with the relative sigma of the kit's cap_cmim mismatch model, "
+             "1 % over the square root of the unit's area in square micrometres. Its comparator "
+             f"offset comes from a block simulation: seed k takes the offset_mv of mismatch sample "
+             f"k of {command}, in place of the nominal characterised offset. {reuse} {cost} "
+             "Each seed is calibrated on the model at zero bridge offset. Its peak SNDR is taken as "
+             "the sndr bench takes it (the power mean of five noise seeds at the best level) over "
+             f"the levels {', '.join(f'{level:+.1f}' for level in levels)} dBFS about the nominal "
+             f"peak at {centre:+.1f} dBFS. Its sinc2 mean is taken over the transfer bench's 128 "
+             "cycles at zero input with the offset array disabled.", ""]
     lines += heading("1 Summary")
-    lines += list_table("The table gives both figures over the seeds that have a value.",
-                        ["Figure", "Seeds", "Mean", "Sigma", "Least", "Greatest", "Unit"], rows)
+    lines += list_table("The table gives each figure over the seeds that have a value, and the "
+                        "comparator offset over its samples.",
+                        ["Figure", "Count", "Mean", "Sigma", "Least", "Greatest", "Unit"], rows)
     lines += [f"{under} of {len(peaks)} seeds with a peak fall under the specification's {limit:g} dB, "
               "a row that is held at ss_hot.", ""]
     lines += heading("2 Seeds")
     lines += list_table("Every seed follows, failed runs included.",
-                        ["Seed", "Peak SNDR (dB)", "sinc2 mean at 0 V", "Peak at (dBFS)", "Code",
-                         "Status"], table)
+                        ["Seed", "Comparator sample", "Comparator offset (mV)", "Peak SNDR (dB)",
+                         "sinc2 mean at 0 V", "Peak at (dBFS)", "Code", "Status"],
+                        [seed_row(seed) for seed in seeds])
     Path(arguments.out).write_text("\n".join(lines))
-    failed = sum(1 for seed in seeds if seed[-1] is not None)
+    failed = len(seeds) - len(done)
     print(f"mismatch-model: {len(seeds)} seeds, {failed} failed, written to {arguments.out}")
     return 0
 
@@ -786,6 +872,8 @@ def main(argv=None):
                                      help="spec/values.csv of a sign-off run, for the transistor points")
         if name == "mismatch-model":
             model_sweep.add_argument("--seeds", type=int, default=40)
+            model_sweep.add_argument("--comparator-samples", type=int, default=COMPARATOR_SAMPLES,
+                                     help="comparator mismatch samples, reused in order by the seeds")
 
     arguments = parser.parse_args(argv)
     try:
