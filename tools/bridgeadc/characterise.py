@@ -31,7 +31,10 @@ HOLD_INPUT, LEAST_RANGE = 10e-3, 0.5
 # Comparator ramp, each way
 COMPARATOR_SPAN, COMPARATOR_STEPS = 2e-3, 20
 
-# cap_cmim matching, 1 % um over the square root of the area
+# cap_cmim matching, 1 % um over the square root of the area, as the
+# kit's mismatch model draws it for every instance: agauss(1, 0.01, 1)
+# scaled by 1 / sqrt(w l in um^2), in
+# $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib
 CAP_MATCHING = 0.01
 
 # Band of the noise fits and of the summing-node ratio, Hz
