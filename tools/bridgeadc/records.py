@@ -754,6 +754,7 @@ def mismatch_model(arguments):
             raise MeasurementError("no level of the nominal model has an SNDR")
         centre = max(results, key=lambda level: results[level][0].sndr_db)
         levels = [centre + step for step in SEED_STEPS]
+        nominal_mean = nominal.transfer_mean(0.0)
 
         for number in range(1, arguments.seeds + 1):
             seed = {"seed": number, "sample": comparator_sample(number, samples), "offset": "",
@@ -824,8 +825,12 @@ def mismatch_model(arguments):
     lines += list_table("The table gives each figure over the seeds that have a value, and the "
                         "comparator offset over its samples.",
                         ["Figure", "Count", "Mean", "Sigma", "Least", "Greatest", "Unit"], rows)
+    moved = sum(1 for mean in means if mean != nominal_mean)
     lines += [f"{under} of {len(peaks)} seeds with a peak fall under the specification's {limit:g} dB, "
-              "a row that is held at ss_hot.", ""]
+              "a row that is held at ss_hot.", "",
+              f"{moved} of {len(means)} seeds give a sinc2 mean at 0 V other than the nominal model's "
+              f"{nominal_mean:.5f}. The model draws no OTA offset, so the comparator's offset is the "
+              "only one in these seeds, and the loop shapes it away from DC.", ""]
     lines += heading("2 Seeds")
     lines += list_table("Every seed follows, failed runs included.",
                         ["Seed", "Comparator sample", "Comparator offset (mV)", "Peak SNDR (dB)",
