@@ -175,14 +175,15 @@ doc/crossings.rst               block benches at the crossings of the operating 
 ==============================  ============================================================
 
 The model covers finite OTA gain over the output swing (a table from a
-DC sweep of each OTA), slewing and linear settling in each phase (from
-the step response of each integrator), kT/C noise of every sampling
-branch including the array's 0.8 pF, OTA A's white and flicker noise
-referred through (Cs + Cd + Ca + Cp) / Cs, capacitor mismatch, the
-comparator's offset and hysteresis, and the array driven by its code.
-It leaves out charge injection, OTA B's input capacitance in the second
-integrator's gain error and any clipping of the OTA outputs, and it
-takes OTA A's phase 1 settling from its phase 2 time constant.
+DC sweep of each OTA, which also sets the output range at which each
+integrator clips), slewing and linear settling in each phase (from the
+step response of each integrator), kT/C noise of every sampling branch
+including the array's 0.8 pF, OTA A's white and flicker noise referred
+through (Cs + Cd + Ca + Cp) / Cs, capacitor mismatch, the comparator's
+offset and hysteresis, and the array driven by its code. It leaves out
+charge injection, OTA offsets and OTA B's input capacitance in the
+second integrator's gain error, and it takes OTA A's phase 1 settling
+from its phase 2 time constant.
 
 8. Curves
 =========

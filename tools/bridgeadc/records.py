@@ -580,11 +580,11 @@ def sndr_sweep(arguments):
                         ["Corner", "Peak SNDR (dB)", "At (dBFS)", "SFDR there (dB)",
                          "Best single run (dB)", "Code", "Met", "Parameters"], peaks)
     lines += heading("2 Sweep")
-    lines += list_table("Every level of the sweep follows, failed runs included. An OTA output "
-                        "beyond the range of its characterised gain table is extrapolated along the "
-                        "table's end segment, and the count of such steps is given.",
+    lines += list_table("Every level of the sweep follows, failed runs included. An integrator "
+                        "output is clipped at its OTA's characterised output range, the end of the "
+                        "gain table, and the count of clipped steps is given.",
                         ["Corner", "Input (dBFS)", "SNDR (dB)", "SFDR (dB)", "ENOB (bits)",
-                         "Largest x1 (V)", "Largest x2 (V)", "Steps beyond the gain tables",
+                         "Largest x1 (V)", "Largest x2 (V)", "Clipped steps",
                          "Status"], sweep)
     Path(arguments.out).write_text("\n".join(lines))
     failed = sum(1 for row in sweep if row[-1] != "ok")
