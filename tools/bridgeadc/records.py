@@ -578,7 +578,7 @@ def sndr_sweep(arguments):
                         "power mean of the five runs and the SFDR the lowest of them. Each is held "
                         f"against the specification's {limit:g} dB.",
                         ["Corner", "Peak SNDR (dB)", "At (dBFS)", "SFDR there (dB)",
-                         "Best single run (dB)", "Code", "Met", "Parameters"], peaks)
+                         "Sweep run there (dB)", "Code", "Met", "Parameters"], peaks)
     lines += heading("2 Sweep")
     lines += list_table("Every level of the sweep follows, failed runs included. An integrator "
                         "output is clipped at its OTA's characterised output range, the end of the "

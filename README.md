@@ -40,33 +40,42 @@ of CLK and drives OFS_EN and OFS_CODE back into the modulator.
 The first integrator (ota1, int1_sc and ofs_array) is drawn in Magic and
 every bench that holds it simulates its extracted netlist (capacitance
 only). Every other block is simulated from its schematic with the kit's
-junction-area defaults and estimated wire loads. No model exists yet.
+junction-area defaults and estimated wire loads. The real-number model
+(model/) takes its parameters from block simulations of the same run at
+the same corner.
 
-The figures below come from the CI run of b1a162b on a clean clone
-(`.ci/run`, 2026-12-24), in which the drawn first integrator was
-simulated from its extracted netlist and every other block from its
-schematic; start-up comes from the CI run of b002cbe, which differs from
-b1a162b only in the start-up deck's reltol (see section 5).
+The figures below come from the CI run of 2b0d195 on a clean clone
+(`.ci/run`, 2026-12-24), which ended SIGNOFF PASS for every
+configuration and LOCK PASS. The datasheet's figure table (section 7.1 of
+doc/datasheet.rst) is generated from the same run and gives every row at
+every corner.
 
-| row | limit | tt | worst corner | netlist | run |
+| row | limit | tt | worst corner | source | run |
 |---|---|---|---|---|---|
-| transfer, sinc2 mean of 128 cycles | error at most 0.02 (0.01 at tt) | 0.0014 at +-0.5 V, 0 at 0 V | 0.0024 at -0.5 V (ff_cold) | extracted integrator | CI of b1a162b |
-| transfer_mismatch, 3 samples at 0 V | at most 0.01 | 0.0010 to 0.0024 | | extracted integrator | CI of b1a162b |
-| calibration residual at +0.35 V | at most 75 mV | 0 mV (code 14) | 3.79 mV (ss_cold, ff_cold, code 14) | extracted integrator | CI of b1a162b (tt also at -0.35 V, 5.68 mV, code 1, and 0 V, 26.5 mV, code 7) |
-| ota1_gain, over +-0.8 V output | at least 60 dB | 85.9 dB | 82.6 dB (ss_hot) | extracted | CI of b1a162b |
-| ota1_phase_margin | at least 60 deg | 70.8 deg | 69.2 deg (ff_cold) | extracted | CI of b1a162b |
-| ota1_cm_phase_margin | at least 45 deg | 84.3 deg | 83.5 deg (ss_hot) | extracted | CI of b1a162b |
-| int1_settling | at most 160 ns | 83.3 ns | 138.2 ns (ss_hot) | extracted | CI of b1a162b |
-| startup | at most 12.5 us | 9.38 us | 9.38 us (ss_hot, ss_cold; 8.98 us at ff_cold) | extracted integrator | CI of b002cbe |
-| power | at most 3.5 mW | 1.21 mW | (tt only) | extracted integrator | CI of b1a162b |
-| ofs_step_min and ofs_step_max | 47.7 to 58.3 mV | 53.46 to 54.15 mV | 53.31 to 54.37 mV (ss_cold, ff_cold) | extracted | CI of b1a162b |
-| over_supply | at most 0.1 V | 0.082 V | 0.099 V (ff_cold) | extracted integrator | CI of b1a162b |
-| comparator_decision | at most 20 ns | 4.39 ns | 7.66 ns (ss_hot) | schematic | CI of b1a162b |
-| ota1_offset sigma, 8 samples | at most 1 mV | 0.40 mV | | extracted | CI of b1a162b |
-| comparator_offset sigma, 4 samples | at most 10 mV | 4.83 mV | | schematic | CI of b1a162b |
+| transfer, sinc2 mean of 128 cycles | error at most 0.02 (0.01 at tt) | 0.0014 at +-0.5 V, 0 at 0 V | 0.0024 at -0.5 V (ff_cold) | transistors, extracted integrator | CI of 2b0d195 |
+| transfer_mismatch, 3 samples at 0 V | at most 0.01 | 0.0010 to 0.0024 | | transistors, extracted integrator | CI of 2b0d195 |
+| model_agreement, model minus transistors | at most 0.005 | 0.0010 at -0.5 V | 0.0019 at -0.5 V (ff_cold) | model and transistors | CI of 2b0d195 |
+| sndr, peak in 10 kHz (ss_hot only) | at least 80 dB | | 83.07 dB at ss_hot (stretch 86 dB missed) | model | CI of 2b0d195 |
+| sfdr_stretch (ss_hot only) | at least 90 dB | | 95.3 dB at ss_hot | model | CI of 2b0d195 |
+| calibration residual at +0.35 V | at most 75 mV | 0 mV (code 14) | 3.79 mV (ss_cold, ff_cold, code 14) | transistors with the logic | CI of 2b0d195 (tt also at -0.35 V, 5.68 mV, code 1, and 0 V, 26.5 mV, code 7) |
+| ota1_gain, over +-0.8 V output | at least 60 dB | 85.9 dB | 82.6 dB (ss_hot) | extracted | CI of 2b0d195 |
+| ota1_phase_margin | at least 60 deg | 70.8 deg | 69.2 deg (ff_cold) | extracted | CI of 2b0d195 |
+| ota1_cm_phase_margin | at least 45 deg | 84.3 deg | 83.5 deg (ss_hot) | extracted | CI of 2b0d195 |
+| int1_settling | at most 160 ns | 83.3 ns | 138.2 ns (ss_hot) | extracted | CI of 2b0d195 |
+| startup | at most 12.5 us | 9.38 us | 9.38 us (ss_hot, ss_cold; 8.98 us at ff_cold) | transistors, extracted integrator | CI of 2b0d195 |
+| power | at most 3.5 mW | 1.21 mW | (tt only) | transistors, extracted integrator | CI of 2b0d195 |
+| ofs_step_min and ofs_step_max | 47.7 to 58.3 mV | 53.46 to 54.15 mV | 53.31 to 54.37 mV (ss_cold, ff_cold) | extracted | CI of 2b0d195 |
+| over_supply | at most 0.1 V | 0.082 V | 0.099 V (ff_cold) | transistors, extracted integrator | CI of 2b0d195 |
+| comparator_decision | at most 20 ns | 4.39 ns | 7.66 ns (ss_hot) | schematic | CI of 2b0d195 |
+| ota1_offset sigma, 8 samples | at most 1 mV | 0.40 mV | | extracted | CI of 2b0d195 |
+| comparator_offset sigma, 4 samples | at most 10 mV | 4.83 mV | | schematic | CI of 2b0d195 |
+| logic_bench failures, 94 cases | 0 | 0 | (one run) | RTL around a bitstream model of the loop | CI of 2b0d195 |
+| logic_reset unknown outputs | 0 | 0 | (one run) | RTL, Icarus | CI of 2b0d195 |
+| flow violations (routing and DRC without density rules) | 0 | 0 | (one run) | routed cal_ctrl | CI of 2b0d195 |
+| flow slack with 5 % derate | at least 0 ns | | setup 131.9 ns slow, 133.8 ns fast; hold 0.375 ns slow, 0.127 ns fast | routed cal_ctrl | CI of 2b0d195 |
 
 The drawn cells pass their own sign-off (DRC, LVS and one row each) in
-the CI run of b1a162b, with SIGNOFF PASS for each. Their
+the CI run of 2b0d195, with SIGNOFF PASS for each. Their
 areas are given below.
 
 | cell | area | own row |
@@ -84,11 +93,18 @@ on the present circuits. `make crossings` ran each block's shortest
 bench at six crossings of the operating ranges on 43aa0e7, and every row
 was met (doc/crossings.rst).
 
-Every part not built yet (the model, the logic's reset test, bench and
-flow, the spectrum scripts, the datasheet and two planted faults) and
-every figure not yet met are listed in signoff/pending, which CI prints.
-One figure is unmet: the CPU budget of the whole-modulator benches
-(cpu_budget).
+The records of the model (`make sndr-sweep`, `make cal-sweep` and
+`make mismatch-model`) are in doc/sndr_sweep.rst, doc/cal_sweep.rst and
+doc/mismatch_model.rst, each naming its run. At its peak the model gives
+83.85 dB at tt (-3.0 dBFS) and 83.13 dB at ss_hot (-2.5 dBFS) in the
+sweep, and 82.84 to 83.69 dB over 40 mismatch seeds at tt.
+
+Every part of the specification is built, and every row is met in the
+CI run of 2b0d195 but three stretch rows: the 86 dB peak SNDR (83.07 dB)
+and the 3.3 V peak |VGS| and |VDS| (3.70 V at ff_cold, the overstress
+that section 6 of the datasheet states).
+One figure is unmet and listed in signoff/pending, which CI prints: the
+CPU budget of the whole-modulator benches (cpu_budget).
 
 ## 3 Use
 
@@ -164,7 +180,12 @@ The CI run of eee8a8b on a clean clone, with every whole-modulator deck at
 reltol 1e-3, took 57 minutes and 441 CPU-minutes on 8 cores and failed on
 one stopped transfer run. The CI run of b1a162b (only calibration at
 1e-3) took 73 minutes and 568 CPU-minutes and failed on the start-up run
-at ff_cold, stopped at 0.33 us. The CI run of b002cbe (calibration and start-up at 1e-3) on a clean clone took 73 minutes and 574 CPU-minutes and ended SIGNOFF OPEN, with only the pending rows open, each cell configuration SIGNOFF PASS and LOCK PASS. The CI run of 7c01edf,
+at ff_cold, stopped at 0.33 us. The CI run of b002cbe (calibration and start-up at 1e-3) on a clean clone took 73 minutes and 574 CPU-minutes and ended SIGNOFF OPEN, with only the pending rows open, each cell configuration SIGNOFF PASS and LOCK PASS. The CI run of 2b0d195, which adds the model, the logic and the flow,
+took 96 minutes and 742 CPU-minutes on 8 cores and ended SIGNOFF PASS on
+every configuration. Of that, the 15 transfer runs (each with its model
+comparison) took about 414 CPU-minutes and the six calibration runs
+about 228, from the times of their run folders. On a 2-core machine the
+same run would take about six hours. The CI run of 7c01edf,
 every deck at 1e-4, did not finish within 120 minutes. The missed budgets are listed in signoff/pending as
 cpu_budget.
 
@@ -177,7 +198,9 @@ The model, logic and flow benches are short. Their single runs of
 | model part of the transfer post (characterisation and a 160-cycle model run) | 38 | the post run by hand on a tt transfer run folder, 58929ea |
 | flow (ORFS 125, DRC 5, timing 0.6 a corner) | 133 | `signoff sim ... flow`, commit a4d6e8c |
 | logic_bench, logic_reset | 2.0, 1.4 | `signoff sim`, commit a4d6e8c |
-| `make sndr-sweep`, `make cal-sweep`, `make mismatch-model` | 191, 266, 343 | commit 420ae8c |
+| `make sndr-sweep` | 182 | commit 2b0d195, on a machine carrying a CI run |
+| `make cal-sweep` | 234 to 266 | commits 420ae8c and 2f174be |
+| `make mismatch-model` | about 1370, 951 of it in 16 comparator samples | commit 8d3042d |
 
 ## 6 Files
 
