@@ -56,6 +56,15 @@ def table(tables, headings, path):
     raise MeasurementError(f"{path} has no table headed {', '.join(headings)}")
 
 
+def columns(tables, headings, path):
+    """The named columns, in the order given, of the table that holds them all."""
+    for rows in tables:
+        if rows and all(heading in rows[0] for heading in headings):
+            places = [rows[0].index(heading) for heading in headings]
+            return [[row[place] for place in places] for row in rows[1:]]
+    raise MeasurementError(f"{path} has no table with the columns {', '.join(headings)}")
+
+
 def number(text):
     try:
         return float(text)
@@ -181,7 +190,7 @@ def transfer_error(sources, out):
 def model_mismatch(sources, out):
     path = sources.mismatch_model
     _, tables, run = record(path)
-    rows = table(tables, ["Seed", "Peak SNDR (dB)", "sinc2 mean at 0 V"], path)
+    rows = columns(tables, ["Seed", "Peak SNDR (dB)", "sinc2 mean at 0 V"], path)
     peaks = [value for value in (number(row[1]) for row in rows) if value is not None]
     means = [value for value in (number(row[2]) for row in rows) if value is not None]
     if not peaks or not means:
