@@ -227,7 +227,10 @@ and each names its run in its title.
 .. figure:: datasheet/mismatch_sigma.png
 
    Offset sigma of each block against its limit, 40 mismatch samples,
-   transistors.
+   transistors. The samples ran on commit 27d11bb, before the DAC gating,
+   the shield tracks and OTA A's track order were changed, and were not
+   run again on the present circuits. The sign-off run's own sigmas of 8
+   and 4 samples are in section 7.1.
 
 9. Layout
 =========

@@ -23,6 +23,7 @@ from bridgeadc.records import (  # noqa: E402
     split_where,
     values_run,
 )
+from bridgeadc.figures import SOURCES  # noqa: E402
 from bridgeadc.spectrum import power_spectrum  # noqa: E402
 
 SIZE        = (5.0, 3.4)
@@ -169,7 +170,6 @@ def transfer_error(sources, out):
     if not rows:
         raise MeasurementError(f"{path} has no transfer row")
     figure, axes = plt.subplots(figsize=SIZE)
-    netlists = sorted({row["netlist"] for row in rows})
     for corner in CORNERS:
         points = []
         for row in rows:
@@ -183,7 +183,7 @@ def transfer_error(sources, out):
     axes.axhline(limit("transfer_typical", "max"), color="grey", linestyle=":", linewidth=0.8)
     axes.set_xlabel("differential input (V)")
     axes.set_ylabel("|sinc2 mean - vin/vref|")
-    finish(figure, axes, f"Transfer error, transistors ({', '.join(netlists)})",
+    finish(figure, axes, f"Transfer error, {SOURCES['transfer']}",
            f"sign-off run, {values_run(path)}", out / "transfer_error.png")
 
 
@@ -239,6 +239,7 @@ def loop_gain(sources, out):
     phase = gain.twinx()
     gain.semilogx(columns["frequency"], columns["ta_db"], label="gain")
     phase.semilogx(columns["frequency"], columns["ta_ph"], color="tab:orange", label="phase")
+    gain.plot([], [], color="tab:orange", label="phase")
     gain.set_xlabel("frequency (Hz)")
     gain.set_ylabel("loop gain (dB)")
     phase.set_ylabel("phase (deg)", color="tab:orange")
