@@ -127,7 +127,7 @@ At the 3.6 V supply every device that sees the whole supply (clock
 drivers, switch gates and level shifter outputs) is overstressed. The
 stress bench measured a peak |VGS| of 3.70 V and a peak |VDS| of 3.70 V
 at ff_cold, and no terminal pair beyond the supply by more than 0.1 V
-(CI run of b002cbe, transistors with the extracted first integrator).
+(CI run of 2b0d195, transistors with the extracted first integrator).
 Those devices use the lengths that the process specification rates for
 3.3 V. Lifetime at 3.6 V is a reliability limit that this simulation
 does not show, and it is not characterised here.
