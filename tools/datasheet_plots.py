@@ -49,21 +49,21 @@ def record(path):
     return text, read_list_tables(text), f"{match.group(1)}, {match.group(2)}"
 
 
-def table(tables, headings, path):
-    """Rows of the table whose headings begin with the ones given."""
-    for rows in tables:
-        if rows and rows[0][:len(headings)] == headings:
-            return rows[1:]
-    raise MeasurementError(f"{path} has no table headed {', '.join(headings)}")
-
-
-def columns(tables, headings, path):
-    """The named columns, in the order given, of the table that holds them all."""
+def find_table(tables, headings):
+    """The named columns, in the order given, of the first table that holds
+    them all, or None."""
     for rows in tables:
         if rows and all(heading in rows[0] for heading in headings):
             places = [rows[0].index(heading) for heading in headings]
             return [[row[place] for place in places] for row in rows[1:]]
-    raise MeasurementError(f"{path} has no table with the columns {', '.join(headings)}")
+    return None
+
+
+def table(tables, headings, path):
+    rows = find_table(tables, headings)
+    if rows is None:
+        raise MeasurementError(f"{path} has no table with the columns {', '.join(headings)}")
+    return rows
 
 
 def number(text):
@@ -152,8 +152,9 @@ def residual_against_offset(sources, out):
 
     # Transistor points beside the model, when the record has them
     headings = ["Corner", "Bridge offset (V)", "Untrimmed, transistors (mV)", "Residual, transistors (mV)"]
-    if any(rows_of_table and rows_of_table[0][:4] == headings for rows_of_table in tables):
-        points = [(number(row[1]), number(row[3])) for row in table(tables, headings, path)]
+    transistor_rows = find_table(tables, headings)
+    if transistor_rows:
+        points = [(number(row[1]), number(row[3])) for row in transistor_rows]
         points = [point for point in points if None not in point]
         if points:
             offsets, residuals = zip(*points)
@@ -190,7 +191,7 @@ def transfer_error(sources, out):
 def model_mismatch(sources, out):
     path = sources.mismatch_model
     _, tables, run = record(path)
-    rows = columns(tables, ["Seed", "Peak SNDR (dB)", "sinc2 mean at 0 V"], path)
+    rows = table(tables, ["Seed", "Peak SNDR (dB)", "sinc2 mean at 0 V"], path)
     peaks = [value for value in (number(row[1]) for row in rows) if value is not None]
     means = [value for value in (number(row[2]) for row in rows) if value is not None]
     if not peaks or not means:
@@ -238,7 +239,9 @@ def loop_gain(sources, out):
     figure, gain = plt.subplots(figsize=SIZE)
     phase = gain.twinx()
     gain.semilogx(columns["frequency"], columns["ta_db"], label="gain")
-    phase.semilogx(columns["frequency"], columns["ta_ph"], color="tab:orange", label="phase")
+    phase.semilogx(columns["frequency"], columns["ta_ph"], color="tab:orange")
+
+    # The phase sits on the twin axes, so its legend entry is drawn on the gain axes
     gain.plot([], [], color="tab:orange", label="phase")
     gain.set_xlabel("frequency (Hz)")
     gain.set_ylabel("loop gain (dB)")
