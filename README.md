@@ -176,18 +176,23 @@ reltol as the column says), timed with /usr/bin/time on a shared
 | power, tt, reltol 1e-4 (single run of edb5fa3) | 48 | 477 | 9.9 | |
 | ofs_sweep, tt (reltol 1e-4, its own settings) | 36, one run | 309 | 8.6 | |
 
-The CI run of eee8a8b on a clean clone, with every whole-modulator deck at
-reltol 1e-3, took 57 minutes and 441 CPU-minutes on 8 cores and failed on
-one stopped transfer run. The CI run of b1a162b (only calibration at
-1e-3) took 73 minutes and 568 CPU-minutes and failed on the start-up run
-at ff_cold, stopped at 0.33 us. The CI run of b002cbe (calibration and start-up at 1e-3) on a clean clone took 73 minutes and 574 CPU-minutes and ended SIGNOFF OPEN, with only the pending rows open, each cell configuration SIGNOFF PASS and LOCK PASS. The CI run of 2b0d195, which adds the model, the logic and the flow,
+The CI run of 7c01edf, every deck at 1e-4, did not finish within 120
+minutes. The CI run of eee8a8b on a clean clone, with every
+whole-modulator deck at reltol 1e-3, took 57 minutes and 441 CPU-minutes
+on 8 cores and failed on one stopped transfer run. The CI run of b1a162b
+(only calibration at 1e-3) took 73 minutes and 568 CPU-minutes and
+failed on the start-up run at ff_cold, stopped at 0.33 us. The CI run of
+b002cbe (calibration and start-up at 1e-3) on a clean clone took 73
+minutes and 574 CPU-minutes and ended SIGNOFF OPEN, with only the
+pending rows open, each cell configuration SIGNOFF PASS and LOCK PASS.
+
+The CI run of 2b0d195, which adds the model, the logic and the flow,
 took 96 minutes and 742 CPU-minutes on 8 cores and ended SIGNOFF PASS on
-every configuration. Of that, the 15 transfer runs (each with its model
-comparison) took about 414 CPU-minutes and the six calibration runs
-about 228, from the times of their run folders. On a 2-core machine the
-same run would take about six hours. The CI run of 7c01edf,
-every deck at 1e-4, did not finish within 120 minutes. The missed budgets are listed in signoff/pending as
-cpu_budget.
+every configuration, against 240 CPU-minutes (30 minutes on 8 cores). The 15
+transfer runs (each with its model comparison) took about 414 of those
+CPU-minutes and the six calibration runs about 228, from the times of
+their run folders. On a 2-core machine the same run would take about six
+hours. The missed budgets are listed in signoff/pending as cpu_budget.
 
 The model, logic and flow benches are short. Their single runs of
 2026-12-24, timed with /usr/bin/time, are listed below.
