@@ -26,7 +26,13 @@ RSTRB  strbs  strb   1k
 RSTRBB strbbs strbb  1k
 
 * delayed phase 2 for the dac_ctrl load
-VP2D   p2ds   0  pulse(0 {vdd} 250n 1n 1n {period/2-10n} {period})
+* PHI2D is held high for the first 20 ns. With PHI2D and DB both low, the
+* dac_ctrl stack nodes DNM and DPM sit between devices that are off, and
+* the operating point at ff_cold and ss_cold then converged only by the
+* transient fallback. STRB and RSTB are low at the start, so the latch
+* nodes start at VDD and D starts high.
+VP2D   p2dp   0     pulse(0 {vdd} 250n 1n 1n {period/2-10n} {period})
+VP2S   p2ds   p2dp  pwl(0 {vdd} 20n {vdd} 21n 0)
 RP2D   p2ds   phi2d  1k
 
 * reset released in phase 2 of the first cycle

@@ -55,7 +55,8 @@ xint2  vdd 0 x1p x1n vrefp vrefn vcm x2p x2n vbn vbnc vbp vbpc
 + v(xint1.sump)=1.5 v(xint1.sumn)=1.5 v(xint2.sump)=1.5 v(xint2.sumn)=1.5
 + v(xint1.xota.cmc)=0.88 v(xint2.xota.cmc)=0.92
 
-* The 0.05 % settling band is 0.5 mV of a 1 V step, below what reltol 1e-4 resolves.
+* The 0.05 % settling band is 0.125 mV of the 0.25 V step, below what reltol
+* 1e-4 resolves.
 .option reltol=1e-5
 
 * The operating point at ss_cold fails gmin and source stepping, on the

@@ -93,30 +93,60 @@ array set spine_high {}
 
 # Channel tracks. Above row r run the TopMetal2 tracks of row r's top
 # plates and the Metal4 tracks of row r+1's bottom plates. A P net runs
-# to the left spine and an N net to the right one, and two nets share a
-# track where their spans do not overlap.
+# to the left spine and an N net to the right one. A pair whose spans
+# do not overlap shares one track. A pair that overlaps takes two tracks
+# and swaps them at the array centre, so the N net lies at the P net's
+# heights mirrored and every coupling has its twin on the other side.
+# SUM takes the lowest slots and OUT the highest, so the crossings of
+# the two are not stacked.
 proc track_y {r k} {
     global pitch_y unit_half
     return [expr {$r * $pitch_y + $unit_half + 2.0 + 4.0 * $k}]
 }
 
-proc assign_tracks {spans} {
-    set taken {}
-    set result {}
-    foreach {net lo hi} $spans {
-        set k 0
-        while 1 {
-            set free 1
-            foreach {tk tlo thi} $taken {
-                if {$tk == $k && $lo < $thi + 4.0 && $hi > $tlo - 4.0} { set free 0 }
-            }
-            if {$free} break
-            incr k
-        }
-        lappend taken $k $lo $hi
-        lappend result $net $k
+#              layer  half  stub  stub via  under  under via  offset
+array set style {
+    top       {m7     1.0   m6    via6      m6     via6       4.0}
+    bottom    {m4     0.5   m5    via4      m3     via3       2.5}
+}
+set pair_order {SUM CST TOP CSB CDB OUT}
+
+# Inner stubs sit 4 um off the unit centre to leave the centre free
+# for the cross-unders between the middle columns.
+set stub_offset 4.0
+
+proc net_y {net x} {
+    global slot_y centre_x
+    lassign $slot_y($net) left right
+    if {$x < $centre_x} { return $left }
+    return $right
+}
+
+# One net of a swapped pair, from (x1, y1) left of the centre to (x2, y2)
+# right of it, jogging at the centre or crossing under the other net
+proc twist {cross kind x1 y1 x2 y2} {
+    global style centre_x
+    lassign $style($kind) layer half - - under under_via offset
+    set lo [expr {min($y1, $y2) - $half}]
+    set hi [expr {max($y1, $y2) + $half}]
+    if {$cross eq "over"} {
+        rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$centre_x + $half}] [expr {$y1 + $half}]
+        rect $layer [expr {$centre_x - $half}] $lo [expr {$centre_x + $half}] $hi
+        rect $layer [expr {$centre_x - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
+        return
     }
-    return $result
+    set left  [expr {$centre_x - $offset}]
+    set right [expr {$centre_x + $offset}]
+    set mid   [expr {($y1 + $y2) / 2.0}]
+    rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] [expr {$left + $half}] [expr {$y1 + $half}]
+    via $under_via $left $y1 $half
+    rect $under [expr {$left - $half}] [expr {min($y1, $mid) - $half}] \
+        [expr {$left + $half}] [expr {max($y1, $mid) + $half}]
+    rect $under [expr {$left - $half}] [expr {$mid - $half}] [expr {$right + $half}] [expr {$mid + $half}]
+    rect $under [expr {$right - $half}] [expr {min($y2, $mid) - $half}] \
+        [expr {$right + $half}] [expr {max($y2, $mid) + $half}]
+    via $under_via $right $y2 $half
+    rect $layer [expr {$right - $half}] [expr {$y2 - $half}] [expr {$x2 + $half}] [expr {$y2 + $half}]
 }
 
 for {set r 0} {$r < 4} {incr r} {
@@ -126,58 +156,94 @@ for {set r 0} {$r < 4} {incr r} {
     for {set c 0} {$c < 6} {incr c} {
         set group [lindex $row $c]
         set cx [expr {$c * $pitch_x}]
-        # stubs mirror with the side
         if {[string index $group 1] eq "p"} { set side -1 } else { set side 1 }
-        dict lappend stubs top    $top_net($group)    [expr {$cx + 7.0 * $side}]
-        dict lappend stubs bottom $bottom_net($group) [expr {$cx - 7.0 * $side}]
+        dict lappend stubs top    $top_net($group)    [expr {$cx + $stub_offset * $side}]
+        dict lappend stubs bottom $bottom_net($group) [expr {$cx - $stub_offset * $side}]
     }
 
     foreach kind {top bottom} {
+        lassign $style($kind) layer half - stub_via
+        if {$kind eq "top"} { set channel $r } else { set channel [expr {$r - 1}] }
         array unset unit_x
+        array unset slot_y
         foreach {net x} [dict get $stubs $kind] { lappend unit_x($net) $x }
-        set spans {}
-        foreach net [lsort [array names unit_x]] {
-            set xs [lsort -real $unit_x($net)]
-            if {[string index $net end] eq "P"} {
-                lappend spans $net $spine_x($net) [lindex $xs end]
+
+        # slots
+        set bases {}
+        foreach net [array names unit_x] {
+            set base [string range $net 0 end-1]
+            if {$base ni $bases} { lappend bases $base }
+        }
+        set bases [lsort -command {apply {{a b} {
+            global pair_order
+            expr {[lsearch $pair_order $a] - [lsearch $pair_order $b]}
+        }}} $bases]
+        set k 0
+        set twisted {}
+        foreach base $bases {
+            set ya [track_y $channel $k]
+            set xs [lsort -real $unit_x(${base}P)]
+            if {[lindex $xs end] > $centre_x} {
+                set yb [track_y $channel [expr {$k + 1}]]
+                set slot_y(${base}P) [list $ya $yb]
+                set slot_y(${base}N) [list $yb $ya]
+                lappend twisted $base
+                incr k 2
             } else {
-                lappend spans $net [lindex $xs 0] $spine_x($net)
+                set slot_y(${base}P) [list $ya $ya]
+                set slot_y(${base}N) [list $ya $ya]
+                incr k
             }
         }
-        foreach {net k} [assign_tracks $spans] {
-            if {$kind eq "top"} {
-                set ty [track_y $r $k]
+
+        # tracks
+        foreach base $bases {
+            set p ${base}P
+            set n ${base}N
+            set p_end [expr {[lindex [lsort -real $unit_x($p)] end] + 1.0}]
+            set n_end [expr {[lindex [lsort -real $unit_x($n)] 0] - 1.0}]
+            lassign $slot_y($p) ya yb
+            set x_p $spine_x($p)
+            set x_n $spine_x($n)
+            if {$base ni $twisted} {
+                rect $layer [expr {$x_p - $half}] [expr {$ya - $half}] \
+                    [expr {$p_end + $half}] [expr {$ya + $half}]
+                rect $layer [expr {$n_end - $half}] [expr {$ya - $half}] \
+                    [expr {$x_n + $half}] [expr {$ya + $half}]
             } else {
-                set ty [track_y [expr {$r - 1}] $k]
-            }
-            set xs [lsort -real $unit_x($net)]
-            if {[string index $net end] eq "P"} {
-                set x1 $spine_x($net)
-                set x2 [expr {[lindex $xs end] + 1.0}]
-            } else {
-                set x1 [expr {[lindex $xs 0] - 1.0}]
-                set x2 $spine_x($net)
-            }
-            if {$kind eq "top"} {
-                rect m7 [expr {$x1 - 1.0}] [expr {$ty - 1.0}] [expr {$x2 + 1.0}] [expr {$ty + 1.0}]
-                via via6 $spine_x($net) $ty 1.0
-                foreach x $unit_x($net) {
-                    rect m6 [expr {$x - 1.0}] [expr {$cy + 12.0}] [expr {$x + 1.0}] [expr {$ty + 1.0}]
-                    via via6 $x $ty 1.0
+                # The net that crosses under on the next layer down alternates
+                # by channel, so its extra load falls on P and N alike.
+                if {$channel % 2 == 0} {
+                    set under_net $n
+                } else {
+                    set under_net $p
                 }
-            } else {
-                rect m4 [expr {$x1 - 0.5}] [expr {$ty - 0.5}] [expr {$x2 + 0.5}] [expr {$ty + 0.5}]
-                via via4 $spine_x($net) $ty 0.5
-                foreach x $unit_x($net) {
-                    rect m5 [expr {$x - 0.5}] [expr {$ty - 0.5}] [expr {$x + 0.5}] [expr {$cy - 13.0}]
-                    via via4 $x $ty 0.5
+                foreach net [list $p $n] x1 [list $x_p $n_end] x2 [list $p_end $x_n] {
+                    lassign $slot_y($net) y1 y2
+                    if {$net eq $under_net} { set cross under } else { set cross over }
+                    twist $cross $kind $x1 $y1 $x2 $y2
                 }
             }
-            if {![info exists spine_low($net)] || $ty < $spine_low($net)} {
-                set spine_low($net) $ty
-            }
-            if {![info exists spine_high($net)] || $ty > $spine_high($net)} {
-                set spine_high($net) $ty
+
+            # stubs and spine joints
+            foreach net [list $p $n] {
+                foreach x $unit_x($net) {
+                    set ty [net_y $net $x]
+                    if {$kind eq "top"} {
+                        rect m6 [expr {$x - 1.0}] [expr {$cy + 12.0}] [expr {$x + 1.0}] [expr {$ty + 1.0}]
+                    } else {
+                        rect m5 [expr {$x - 0.5}] [expr {$ty - 0.5}] [expr {$x + 0.5}] [expr {$cy - 13.0}]
+                    }
+                    via $stub_via $x $ty $half
+                }
+                set ty [net_y $net $spine_x($net)]
+                via $stub_via $spine_x($net) $ty $half
+                if {![info exists spine_low($net)] || $ty < $spine_low($net)} {
+                    set spine_low($net) $ty
+                }
+                if {![info exists spine_high($net)] || $ty > $spine_high($net)} {
+                    set spine_high($net) $ty
+                }
             }
         }
     }
@@ -315,6 +381,15 @@ foreach net $gate_order {
     incr k
 }
 
+# VREFP/VREFN and CSBP/CSBN swap tracks at the row centre, so each
+# side sees the same neighbours. The second net crosses under on Metal4.
+array set twin {VREFP VREFN VREFN VREFP CSBP CSBN CSBN CSBP}
+proc row_y {net x} {
+    global track twin centre_x
+    if {[info exists twin($net)] && $x > $centre_x} { return $track($twin($net)) }
+    return $track($net)
+}
+
 array set span {}
 proc widen {net x} {
     global span
@@ -333,9 +408,10 @@ foreach {name type x left right gate} $devices {
 
     foreach net [list $left $right] dx {-0.44 0.44} {
         set px [expr {$x + $dx}]
-        rect m2 [expr {$px - 0.15}] [expr {$track($net) - 0.15}] \
+        set py [row_y $net $px]
+        rect m2 [expr {$px - 0.15}] [expr {$py - 0.15}] \
             [expr {$px + 0.15}] [expr {$row_base + 0.9}]
-        via via2 $px $track($net) 0.15
+        via via2 $px $py 0.15
         widen $net $px
     }
 
@@ -394,10 +470,30 @@ foreach net [concat {*}$sd_tracks] {
     if {[info exists spine_x($net)]} {
         set lo [expr {min($lo, $spine_x($net))}]
         set hi [expr {max($hi, $spine_x($net))}]
-        set spine_high($net) $track($net)
+        set spine_high($net) [row_y $net $spine_x($net)]
     }
-    rect m3 [expr {$lo - 0.5}] [expr {$track($net) - 0.2}] \
-        [expr {$hi + 0.5}] [expr {$track($net) + 0.2}]
+    set y $track($net)
+    if {![info exists twin($net)]} {
+        rect m3 [expr {$lo - 0.5}] [expr {$y - 0.2}] [expr {$hi + 0.5}] [expr {$y + 0.2}]
+        continue
+    }
+    set y_twin $track($twin($net))
+    if {$y > $y_twin} {
+        rect m3 [expr {$lo - 0.5}] [expr {$y - 0.2}] [expr {$centre_x + 0.2}] [expr {$y + 0.2}]
+        rect m3 [expr {$centre_x - 0.2}] [expr {$y_twin - 0.2}] [expr {$centre_x + 0.2}] [expr {$y + 0.2}]
+        rect m3 [expr {$centre_x - 0.2}] [expr {$y_twin - 0.2}] [expr {$hi + 0.5}] [expr {$y_twin + 0.2}]
+    } else {
+        set left  [expr {$centre_x - 1.0}]
+        set right [expr {$centre_x + 1.0}]
+        set mid   [expr {($y + $y_twin) / 2.0}]
+        rect m3 [expr {$lo - 0.5}] [expr {$y - 0.2}] [expr {$left + 0.2}] [expr {$y + 0.2}]
+        via via3 $left $y 0.15
+        rect m4 [expr {$left - 0.15}] [expr {$y - 0.15}] [expr {$left + 0.15}] [expr {$mid + 0.15}]
+        rect m4 [expr {$left - 0.15}] [expr {$mid - 0.15}] [expr {$right + 0.15}] [expr {$mid + 0.15}]
+        rect m4 [expr {$right - 0.15}] [expr {$mid - 0.15}] [expr {$right + 0.15}] [expr {$y_twin + 0.15}]
+        via via3 $right $y_twin 0.15
+        rect m3 [expr {$right - 0.2}] [expr {$y_twin - 0.2}] [expr {$hi + 0.5}] [expr {$y_twin + 0.2}]
+    }
 }
 foreach net $gate_tracks {
     lassign $span($net) lo hi
@@ -429,7 +525,7 @@ foreach net [array names spine_x] {
         rect m6 [expr {$x - 1.0}] $y1 [expr {$x + 1.0}] $y2
     }
     if {[info exists track($net)]} {
-        set y $track($net)
+        set y [row_y $net $x]
         via via3 $x $y 0.5
         via via4 $x $y 0.5
         if {[spine_layer $net] eq "m6"} {
@@ -444,9 +540,12 @@ foreach net [array names spine_x] {
 
 pin VDD m1 $centre_x [expr {$row_base + 9.25}]
 pin VSS m1 $centre_x [expr {$row_base - 1.05}]
-foreach net {INP INN VREFP VREFN VCM SUMP SUMN TOPP TOPN} {
+foreach net {INP INN VCM SUMP SUMN TOPP TOPN} {
     lassign $span($net) lo hi
     pin $net m3 [expr {($lo + $hi) / 2.0}] $track($net)
+}
+foreach net {VREFP VREFN} {
+    pin $net m3 [lindex $span($net) 0] $track($net)
 }
 foreach net {OUTP OUTN} {
     pin $net m5 $spine_x($net) [expr {($spine_low($net) + $spine_high($net)) / 2.0}]

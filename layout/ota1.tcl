@@ -2,7 +2,7 @@
 # ota1.tcl            OTA A layout from the kit's device generators
 # ==========================================================================
 
-# Coordinates are in microns. Every net has one vertical Metal4 column at
+# Coordinates are in microns. Every net has a vertical Metal4 column at
 # the left edge, each row brings its nets there on Metal3 tracks, and the
 # device terminals reach the tracks on Metal2 (sources and drains down,
 # gates up).
@@ -19,15 +19,17 @@ units microns
 # line at each end. With CMC beside OUTN alone and BOTP beside TOPN, the
 # output swing moved the common-mode control, and the extracted
 # integrator's output common mode followed the bit pattern by 13 mV.
-set nets {VSS VDD FOLDN INP TAIL INN FOLDP VBN VBNC VBP SINKN SINKP VBPC BOTP
-          TOPP OUTP CMC OUTN TOPN BOTN VCM PHI1 PHI1B PHI2 PHI2B}
-set pitch 0.8
-set index 0
+# VDD has a second column, so that FOLDN and FOLDP both run beside VDD.
+set nets {VSS VDD FOLDN INP TAIL INN FOLDP VDD VBN VBNC VBP SINKN SINKP VBPC
+          BOTP TOPP OUTP CMC OUTN TOPN BOTN VCM PHI1 PHI1B PHI2 PHI2B}
+set supplies {VSS VDD}
+set edge 0.5
 foreach net $nets {
-    set column($net) [expr {0.5 + $pitch * $index}]
-    incr index
+    set width($net) [expr {$net in $supplies ? 2.0 : 0.3}]
+    lappend column($net) [expr {$edge + $width($net) / 2.0}]
+    set edge [expr {$edge + $width($net) + 0.5}]
 }
-set x0 [expr {0.5 + $pitch * [llength $nets] + 3.0}]
+set x0 [expr {$edge + 3.0}]
 
 # ---- drawing primitives -----------------------------------------------------
 proc rect {layer x1 y1 x2 y2} {
@@ -39,13 +41,20 @@ proc via {layer x y {half 0.1}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Track on Metal3 from the net's column to xend, with its via to the column.
+# Track on Metal3 from the net's columns to xend, with a via row on each
+# column it meets.
 set extent [dict create]
-proc track {net y xend} {
-    global column extent
-    set x $column($net)
-    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$xend + 0.15}] [expr {$y + 0.15}]
-    via via3 $x $y
+proc track {net y xend {height 0.3}} {
+    global column width extent
+    set xs $column($net)
+    set start [expr {[lindex $xs 0] - $width($net) / 2.0}]
+    set half [expr {$height / 2.0}]
+    rect metal3 $start [expr {$y - $half}] [expr {$xend + 0.15}] [expr {$y + $half}]
+    set cut [expr {max(0.1, $half - 0.05)}]
+    set reach [expr {max(0.1, $width($net) / 2.0 - 0.15)}]
+    foreach x $xs {
+        rect via3 [expr {$x - $reach}] [expr {$y - $cut}] [expr {$x + $reach}] [expr {$y + $cut}]
+    }
     if {![dict exists $extent $net]} {
         dict set extent $net [list $y $y]
     }
@@ -65,12 +74,15 @@ proc stack {x y layers vias} {
 
 # ---- a row of devices on shared tracks --------------------------------------
 # Each segment is one generated device {nf columns gates}: the nets of its
-# nf+1 diffusion columns from left to right and of its nf gates. The
-# source-drain tracks go in order of first use, or in the given order.
+# nf+1 diffusion columns from left to right and of its nf gates. Tracks go
+# in order of first use, or in the given order, and each group of tracks
+# has a rail track at both ends, so that its outer nets see like
+# neighbours.
 set serial 0
-proc row {type w l segments ybase {order {}}} {
+proc row {type w l segments ybase {sdorder {}} {gateorder {}}} {
     global x0 serial
     set pitch [expr {$l + 0.38}]
+    set rail [expr {$type eq "pmos" ? "VDD" : "VSS"}]
 
     set sdnets {}
     set gatenets {}
@@ -79,22 +91,29 @@ proc row {type w l segments ybase {order {}}} {
         foreach net $columns { if {$net ni $sdnets} { lappend sdnets $net } }
         foreach net $gates { if {$net ni $gatenets} { lappend gatenets $net } }
     }
-    if {[llength $order]} {
-        if {[lsort $order] ne [lsort $sdnets]} { error "row: order $order does not list $sdnets" }
-        set sdnets $order
+    foreach {order nets} [list $sdorder $sdnets $gateorder $gatenets] {
+        if {[llength $order] && [lsort $order] ne [lsort $nets]} {
+            error "row: order $order does not list $nets"
+        }
     }
-    set index 0
+    if {[llength $sdorder]} { set sdnets $sdorder }
+    if {[llength $gateorder]} { set gatenets $gateorder }
+
+    set sdy(shield) [list $ybase [expr {$ybase + 0.7 * ([llength $sdnets] + 1)}]]
+    set index 1
     foreach net $sdnets {
         set sdy($net) [expr {$ybase + 0.7 * $index}]
         incr index
     }
-    set ringbottom [expr {$ybase + 0.7 * ([llength $sdnets] - 1) + 0.8}]
+    set ringbottom [expr {[lindex $sdy(shield) 1] + 0.8}]
     set bottom [expr {$ringbottom + 1.3}]
     set top [expr {$bottom + $w}]
     set ringtop [expr {$top + 1.415}]
-    set index 0
+    set gatebase [expr {$ringtop + 0.8}]
+    set gatey(shield) [list $gatebase [expr {$gatebase + 0.7 * ([llength $gatenets] + 1)}]]
+    set index 1
     foreach net $gatenets {
-        set gatey($net) [expr {$ringtop + 0.8 + 0.7 * $index}]
+        set gatey($net) [expr {$gatebase + 0.7 * $index}]
         incr index
     }
 
@@ -139,27 +158,32 @@ proc row {type w l segments ybase {order {}}} {
     # tracks
     foreach net $sdnets { track $net $sdy($net) [dict get $xend $net] }
     foreach net $gatenets { track $net $gatey($net) [dict get $xend gate$net] }
+    foreach y [concat $sdy(shield) $gatey(shield)] { track $rail $y $right }
 
-    # Guard ring, tied at its left side. Its diffusion is widened to 0.4 um
-    # because the minimum ring gives a ThickGateOx strip under TGO.f.
+    # Guard ring, tied along its left side by via stacks 1 to 2 um
+    # apart. Its diffusion is widened to 0.4 um because the minimum ring
+    # gives a ThickGateOx strip under TGO.f.
     set left [expr {$x0 - 1.5}]
     set right [expr {$right + 1.5}]
     set middle [expr {($ringbottom + $ringtop) / 2.0}]
     if {$type eq "pmos"} {
         set ringtypes {plus_diff_type hvnsd plus_contact_type hvnsc sub_type nwell}
-        set rail VDD
         rect nwell [expr {$left - 0.85}] [expr {$ringbottom - 0.85}] [expr {$right + 0.85}] [expr {$ringtop + 0.85}]
     } else {
         set ringtypes {plus_diff_type hvpsd plus_contact_type hvpsc sub_type psub}
-        set rail VSS
     }
     box [expr {($left + $right) / 2.0}]um ${middle}um [expr {($left + $right) / 2.0}]um ${middle}um
     sg13g2::guard_ring [expr {$right - $left}] [expr {$ringtop - $ringbottom}] \
         [dict merge $sg13g2::ruleset $ringtypes {diff_width 0.4}]
-    stack $left $middle {metal1 metal2 metal3} {via1 via2}
-    track $rail $middle $left
+    set span [expr {$ringtop - $ringbottom - 1.6}]
+    set ties [expr {int($span) + 1}]
+    for {set k 0} {$k < $ties} {incr k} {
+        set y [expr {$ringbottom + 0.8 + $span * $k / ($ties - 1)}]
+        stack $left $y {metal1 metal2 metal3} {via1 via2}
+        track $rail $y $left 0.6
+    }
 
-    set last [expr {$ringtop + 0.8 + 0.7 * ([llength $gatenets] - 1)}]
+    set last [lindex $gatey(shield) 1]
     return [expr {$last + ($type eq "pmos" ? 2.2 : 1.2)}]
 }
 
@@ -183,18 +207,25 @@ set y 0.5
 set y [row nmos 10 2 {{8 {VSS VSS TAIL VSS TAIL VSS TAIL VSS VSS}
                          {VSS VBN VBN VBN VBN VBN VBN VSS}}} $y]
 
-# Input pair, ABBA units of 2 x 18.75 um with a dummy finger at each end.
-# The dummies have gate, source and drain on TAIL, so LVS drops them.
-set y [row nmos 18.75 1.5 [list [interleave ABBAABBAABBAABBA TAIL \
-    {A FOLDN B FOLDP} {A INP B INN} TAIL]] $y]
+# Input pair, ABBA units of 2 x 9.375 um in two rows that swap the pair,
+# with a dummy finger at each end. The dummies have gate, source and
+# drain on TAIL, so LVS drops them. The second row mirrors the track
+# order too, so that each side's risers cross the same tracks.
+foreach {order sdorder gateorder} {
+    ABBAABBAABBAABBA {FOLDN TAIL FOLDP} {INP TAIL INN}
+    BAABBAABBAABBAAB {FOLDP TAIL FOLDN} {INN TAIL INP}
+} {
+    set y [row nmos 9.375 1.5 [list [interleave $order TAIL \
+        {A FOLDN B FOLDP} {A INP B INN} TAIL]] $y $sdorder $gateorder]
+}
 
 # Sinks, ABBA units of 2 x 6.375 um with dummies on VSS.
 set y [row nmos 6.375 6 [list [interleave ABBAABBAABBA VSS \
-    {A SINKN B SINKP} {A CMC B CMC} VSS]] $y]
+    {A SINKN B SINKP} {A CMC B CMC} VSS]] $y {SINKN VSS SINKP}]
 
 # Cascodes
 set y [row nmos 5 0.5 {{3 {SINKN OUTN SINKN OUTN} {VBNC VBNC VBNC}}
-                       {3 {SINKP OUTP SINKP OUTP} {VBNC VBNC VBNC}}} $y]
+                       {3 {SINKP OUTP SINKP OUTP} {VBNC VBNC VBNC}}} $y {SINKN OUTN OUTP SINKP}]
 
 # CMFB switches, phase 2 to VCM and VBN, phase 1 to the outputs and CMC.
 # Their tracks mirror about CMC, so that CMC meets OUTP and OUTN alike.
@@ -212,66 +243,92 @@ set y [row pmos 1 0.5 {{2 {VCM TOPP OUTP} {PHI2B PHI1B}}
                        {2 {VBN BOTN CMC}  {PHI2B PHI1B}}} $y $cmfb_order]
 
 set y [row pmos 10 0.5 {{3 {FOLDN OUTN FOLDN OUTN} {VBPC VBPC VBPC}}
-                        {3 {FOLDP OUTP FOLDP OUTP} {VBPC VBPC VBPC}}} $y]
+                        {3 {FOLDP OUTP FOLDP OUTP} {VBPC VBPC VBPC}}} $y {FOLDN OUTN OUTP FOLDP}]
 
 # Folding sources, ABBA units of 2 x 9.375 um in four rows that swap
-# the pair from row to row.
-foreach order {ABBAABBA BAABBAAB ABBAABBA BAABBAAB} {
+# the pair and its tracks from row to row.
+foreach {order sdorder} {
+    ABBAABBA {FOLDN VDD FOLDP}
+    BAABBAAB {FOLDP VDD FOLDN}
+    ABBAABBA {FOLDN VDD FOLDP}
+    BAABBAAB {FOLDP VDD FOLDN}
+} {
     set y [row pmos 9.375 5 [list [interleave $order VDD \
-        {A FOLDN B FOLDP} {A VBP B VBP} VDD]] $y]
+        {A FOLDN B FOLDP} {A VBP B VBP} VDD]] $y $sdorder]
 }
 
 # ---- capacitors -------------------------------------------------------------
-# Top plates leave on TopMetal1 to the left and bottom plates on Metal5 to
-# the right. Every terminal gets its own track height, in an order that
-# mirrors about the two CMC tracks: BOTP TOPP OUTP CMC CMC OUTN TOPN BOTN.
-# With BOTP beside TOPN (19 fF), OUTN reached CMC through the CMFB
-# capacitors in phase 1 and the output common mode followed the pattern.
-# A top track stays 1 um inside its plate, so that its TopMetal1 strip
+# The plates drop into a channel of full-length tracks below the
+# capacitors, mirrored about CMC and fenced by VDD, and no track passes
+# under a plate. Tracks that ran under the next capacitor's CMC plate
+# gave OUTN 2.6 fF more to CMC than OUTP.
+# A top riser stays 1 um inside its plate, so that its TopMetal1 strip
 # does not stand out of the plate's edge.
-set center [expr {$y + 8.0}]
+set channel {VDD OUTP TOPP BOTP CMC BOTN TOPN OUTN VDD}
+set capacitors {
+    8.1  TOPP BOTP
+    11.5 OUTP CMC
+    11.5 OUTN CMC
+    8.1  TOPN BOTN
+}
+set index 0
+foreach net $channel {
+    set channely($index) [expr {$y + 0.7 * $index}]
+    if {$net ni $supplies} { set channely($net) $channely($index) }
+    incr index
+}
+set low [expr {$channely([expr {$index - 1}]) + 1.8}]
 set x [expr {$x0 + 5.0}]
 set serial 0
-foreach {side top bottom topoffset bottomoffset} {
-    11.5 OUTP CMC  -2.3 -1.6
-    11.5 OUTN CMC  -0.2 -0.9
-    8.1  TOPP BOTP -3.0 -3.7
-    8.1  TOPN BOTN  0.5  1.2
-} {
+foreach {side top bottom} $capacitors {
     set plate [expr {$side / 2.0 + 0.6}]
     set cx [expr {$x + $plate}]
-    box [expr {$cx - $plate}]um [expr {$center - $plate}]um [expr {$cx - $plate}]um [expr {$center - $plate}]um
+    set center [expr {$low + $plate}]
+    box [expr {$cx - $plate}]um ${low}um [expr {$cx - $plate}]um ${low}um
     set parameters [dict merge [sg13g2::cap_cmim_defaults] [list w $side l $side doports 0]]
     magic::gencell sg13g2::cap_cmim capacitor[incr serial] {*}$parameters
 
-    set ty [expr {$center + $topoffset}]
-    set vx [expr {$cx - $plate - 3.0}]
-    rect metal6 [expr {$vx - 0.75}] [expr {$ty - 1.0}] [expr {$cx - $side / 2.0 + 0.6}] [expr {$ty + 1.0}]
-    rect metal5 [expr {$vx - 0.6}] [expr {$ty - 0.6}] [expr {$vx + 0.6}] [expr {$ty + 0.6}]
-    via via5 $vx $ty 0.31
-    stack $vx $ty {metal3 metal4} {via3 via4}
-    track $top $ty $vx
+    set ty $channely($top)
+    set tx [expr {$cx - $side / 2.0 + 2.0}]
+    rect metal6 [expr {$tx - 1.0}] [expr {$ty - 1.0}] [expr {$tx + 1.0}] [expr {$center - $side / 2.0 + 0.6}]
+    rect metal5 [expr {$tx - 0.6}] [expr {$ty - 0.6}] [expr {$tx + 0.6}] [expr {$ty + 0.6}]
+    via via5 $tx $ty 0.31
+    stack $tx $ty {metal3 metal4} {via3 via4}
 
-    set by [expr {$center + $bottomoffset}]
-    set bx [expr {$cx + $plate + 1.0}]
-    rect metal5 [expr {$cx + $plate - 0.2}] [expr {$by - 0.4}] [expr {$bx + 0.4}] [expr {$by + 0.4}]
+    set by $channely($bottom)
+    set bx [expr {$cx + $side / 2.0 - 0.6}]
+    rect metal5 [expr {$bx - 0.4}] [expr {$by - 0.4}] [expr {$bx + 0.4}] [expr {$low + 0.2}]
     stack $bx $by {metal3 metal4} {via3 via4}
-    track $bottom $by $bx
 
-    set x [expr {$cx + $plate + 9.0}]
+    set x [expr {$cx + $plate + 3.0}]
+}
+set channelend [expr {$x - 3.0}]
+for {set k 0} {$k < $index} {incr k} {
+    track [lindex $channel $k] $channely($k) $channelend
 }
 
 # ---- columns and port labels ------------------------------------------------
+# The supply columns run the whole height as shields.
 set ports {VDD VSS INP INN OUTP OUTN VCM VBN VBNC VBP VBPC PHI1 PHI1B PHI2 PHI2B}
-foreach net $nets {
-    set x $column($net)
+set bounds [concat {*}[dict values $extent]]
+set bottomy [tcl::mathfunc::min {*}$bounds]
+set topy [tcl::mathfunc::max {*}$bounds]
+foreach net [lsort -unique $nets] {
     # A port that reaches no device keeps a stub for its label.
     if {![dict exists $extent $net]} {
         dict set extent $net {0.5 0.5}
     }
     lassign [dict get $extent $net] low high
+    if {$net in $supplies} {
+        set low $bottomy
+        set high $topy
+    }
     set high [expr {max($high, $low + 0.5)}]
-    rect metal4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
+    set half [expr {$width($net) / 2.0}]
+    foreach x $column($net) {
+        rect metal4 [expr {$x - $half}] [expr {$low - 0.15}] [expr {$x + $half}] [expr {$high + 0.15}]
+    }
+    set x [lindex $column($net) 0]
     box [expr {$x - 0.15}]um [expr {$high - 0.15}]um [expr {$x + 0.15}]um [expr {$high + 0.15}]um
     label $net c metal4
     if {$net in $ports} {

@@ -67,7 +67,7 @@ XMBN2  DB    D     VSS   VSS   sg13_hv_nmos w=1u   l=0.5u   $ same
 * strobe and the DAC gates kick the latch and SR nodes through their
 * gate-drain charge. Without these loads OP rose to 0.5 V above VDD and the
 * SR stack nodes BP and DP left the rails by a junction drop at ff_cold.
-XKOP   OP    VSS   cap_cmim w=5.77u l=5.77u   $ 50 fF a side, preamp pole still near 1 GHz
+XKOP   OP    VSS   cap_cmim w=5.77u l=5.77u   $ 50 fF a side, preamp pole 60 to 80 MHz
 XKON   ON    VSS   cap_cmim w=5.77u l=5.77u   $ same
 XKXA   XA    VSS   cap_cmim w=4u    l=4u      $ 25 fF a side, equal so they add no offset
 XKXB   XB    VSS   cap_cmim w=4u    l=4u      $ same

@@ -6,8 +6,8 @@
 
 * ---- input pair and tail ---------------------------------------------------
 XMT   TAIL  VBN   VSS   VSS  sg13_hv_nmos w=60u  l=2u  ng=6      $ 12 x VBN reference, 120 uA for settling at ss_hot
-XM1   FOLDN INP   TAIL  VSS  sg13_hv_nmos w=300u l=1.5u ng=16    $ 450 um2: their flicker is most of the noise at ss 125 C
-XM2   FOLDP INN   TAIL  VSS  sg13_hv_nmos w=300u l=1.5u ng=16
+XM1   FOLDN INP   TAIL  VSS  sg13_hv_nmos w=300u l=1.5u ng=32    $ 450 um2: their flicker is most of the noise at ss 125 C. 32 fingers stay in the model's 10 um
+XM2   FOLDP INN   TAIL  VSS  sg13_hv_nmos w=300u l=1.5u ng=32
 
 * ---- folding current sources -------------------------------------------------
 XMP1  FOLDN VBP   VDD   VDD  sg13_hv_pmos w=300u l=5u  ng=32     $ VBP density at 120 uA, the whole tail, so no cascode starves while slewing; 5 um long for flicker
