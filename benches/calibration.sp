@@ -2,21 +2,23 @@
 * ======================================================================
 * The bridge carries an offset and no signal. cal_ctrl runs through
 * d_cosim and drives OFS_EN and OFS_CODE back through 1 kOhm. The
-* modulator leaves reset in the first cycle and the logic after 32
-* lead-in cycles, so cycles 33 to 64 are the untrimmed window, 65 to 208
-* the search and 209 to 272 the read-out. The logic's reset rises a
-* quarter cycle after falling edge 32, clear of any clock edge, so that
-* edge 33 is the first the logic counts.
+* modulator leaves reset in the first cycle and the logic after 8
+* lead-in cycles, so cycles 9 to 40 are the untrimmed window, 41 to 184
+* the search and 185 to 248 the read-out. The logic's reset rises a
+* quarter cycle after the lead-in's last falling edge, clear of any clock
+* edge, so that the next edge is the first the logic counts.
 *
-* The lead-in ends at 12.5 us, the start-up row's limit and 2.3 us beyond
-* the slowest start-up figure (10.2 us at ss_hot), so the untrimmed
-* window sees a settled loop. The read-out stays at 64 cycles: an ideal
+* The run starts from an operating point with the supplies up, as the
+* transfer deck does, whose lead-in record (doc/lead_in.rst) found the
+* loop settled from the first cycle. The read-out stays at 64 cycles: an ideal
 * loop of the same coefficients, run at 201 residuals from -0.1 to +0.1 V
 * and 26 start states, gives a sinc2 estimate error of at most 4.1 mV at
 * 64 cycles, 5.9 mV at 56 and 7.0 mV at 48.
 
 .param offset=0.35
-.param ncycles=272
+* windows of tools/bridgeadc/windows.py
+.param lead_in=8
+.param ncycles=248
 .include $ROOT/spice/modulator.spice
 .include $ROOT/spice/integrator1.spice
 .include $ROOT/spice/integrator2.spice
@@ -41,7 +43,7 @@ rbrn   brn   inn 1k
 
 vrst   rsts  0  pwl(0 0 {per/4} 0 {per/4+1n} {vddl})
 rrst   rsts  rst_n 1k
-vlrst  lrsts 0  pwl(0 0 {32.25*per} 0 {32.25*per+1n} {vddl})
+vlrst  lrsts 0  pwl(0 0 {(lead_in+0.25)*per} 0 {(lead_in+0.25)*per+1n} {vddl})
 rlrst  lrsts cal_rst_n 1k
 
 * ----------------------------------------------------------------------

@@ -2,15 +2,19 @@
 * ======================================================================
 * The bridge drives a DC input vin with the offset array disabled. DOUT
 * is sampled at every falling clock edge; the post step takes the sinc2
-* mean of cycles 33 to 160.
+* mean of cycles 9 to 136.
 *
-* The 32-cycle lead-in ends at 12.5 us, the start-up row's limit, which
-* is 2.3 us beyond the slowest start-up figure (10.2 us at ss_hot). The
-* 128-cycle count is the row's own. An ideal loop of the same
-* coefficients gives a sinc2 estimate error under 2 mV at 128 cycles.
+* The run starts from an operating point with the supplies up, not from a
+* supply ramp, so the start-up row does not set the lead-in. On 160-cycle
+* runs at four corners and +-0.5 V no window moved from the first cycle on
+* by more than the settled windows move with their position alone
+* (doc/lead_in.rst), and 8 cycles are kept as a margin. The 128-cycle count
+* is the row's own. An ideal loop of the same coefficients gives a sinc2
+* estimate error under 2 mV at 128 cycles.
 
 .param vin=0
-.param ncycles=160
+* lead-in and count of tools/bridgeadc/windows.py
+.param ncycles=136
 
 .include $ROOT/spice/modulator.spice
 .include $ROOT/spice/integrator1.spice

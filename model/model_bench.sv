@@ -17,6 +17,7 @@ module model_bench;
     real    frequency    = 1000.0;    // Hz
     real    offset       = 0.0;       // V differential, DC
     integer cycles       = 0;
+    integer lead_in      = 0;         // falling edges before cal_ctrl leaves reset
     integer calibrate    = 0;         // 1: cal_ctrl drives the array
     integer code         = 0;         // fixed code when not calibrating
     integer enable       = 0;         // fixed OFS_EN when not calibrating
@@ -63,8 +64,8 @@ module model_bench;
     // ------------------------------------------------------------------------
 
     // As in the transistor benches: CLK starts low, the modulator leaves
-    // reset a quarter period in, the logic a quarter period after falling
-    // edge 32, and DOUT is read at every falling edge.
+    // reset a quarter period in, the logic a quarter period after the
+    // lead-in's last falling edge, and DOUT is read at every falling edge.
     integer bits_file;
     integer edge_count = 0;
     real    sample_time;
@@ -72,6 +73,8 @@ module model_bench;
     initial begin
         if (!$value$plusargs("cycles=%d", cycles) || cycles <= 0)
             $fatal(1, "model_bench: give +cycles=N");
+        if (!$value$plusargs("lead_in=%d", lead_in) || lead_in <= 0)
+            $fatal(1, "model_bench: give +lead_in=N");
         if (!$value$plusargs("bits=%s", bits_path))
             $fatal(1, "model_bench: give +bits=FILE");
         if (!$value$plusargs("summary=%s", summary_path))
@@ -116,7 +119,7 @@ module model_bench;
         edge_count = edge_count + 1;
         sample_time = edge_count * clock_period * 1e-9;
         vin_bits = $realtobits(offset + amplitude * $sin(2.0 * PI * frequency * sample_time));
-        if (edge_count == 32) #(clock_period / 4) cal_rst_n = 1'b1;
+        if (edge_count == lead_in) #(clock_period / 4) cal_rst_n = 1'b1;
     end
 
 endmodule

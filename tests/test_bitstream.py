@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "tools"))
 
+from bridgeadc.windows import CALIBRATION_LEAD_IN, TRANSFER_LEAD_IN  # noqa: E402
 from bridgeadc import (  # noqa: E402
     MeasurementError,
     op_fell_back,
@@ -210,7 +211,7 @@ def test_fallback_found_in_log():
 # ----------------------------------------------------------------------------
 
 def transfer_run(tmp_path, counted, lead_in=None, trailing=20):
-    lead_in = np.ones(32, dtype=int) if lead_in is None else lead_in
+    lead_in = np.ones(TRANSFER_LEAD_IN, dtype=int) if lead_in is None else lead_in
     bits = np.concatenate([lead_in, counted, np.zeros(trailing, dtype=int)])
     time, clk, dout = waveform(bits)
     write_columns(tmp_path / "bits.txt", {"time": time, "v(clk)": clk, "v(dout)": dout})
@@ -233,7 +234,8 @@ def test_transfer_counts_the_right_window(tmp_path):
 
 
 def test_transfer_window_edges(tmp_path):
-    bits = np.concatenate([np.ones(32, dtype=int), np.zeros(128, dtype=int), np.ones(1, dtype=int)])
+    bits = np.concatenate([np.ones(TRANSFER_LEAD_IN, dtype=int), np.zeros(128, dtype=int),
+                           np.ones(1, dtype=int)])
     time, clk, dout = waveform(bits)
     write_columns(tmp_path / "bits.txt", {"time": time, "v(clk)": clk, "v(dout)": dout})
     result, figures = run_cli(tmp_path, "transfer", "--vin", "0")
@@ -302,7 +304,7 @@ def test_missing_bits_file_fails(tmp_path):
 
 def calibration_run(tmp_path, untrimmed, readout, code=None, release_cycles=3):
     before = np.zeros(release_cycles, dtype=int)
-    lead_in = np.ones(32, dtype=int)
+    lead_in = np.ones(CALIBRATION_LEAD_IN, dtype=int)
     search = np.zeros(144, dtype=int)
     bits = np.concatenate([before, lead_in, untrimmed, search, readout, np.ones(4, dtype=int)])
     time, clk, dout = waveform(bits)
@@ -338,7 +340,7 @@ def test_calibration_windows_in_both_orders(tmp_path, order):
 
 
 def test_calibration_window_edges(tmp_path):
-    bits = np.concatenate([np.zeros(32, dtype=int), np.ones(32, dtype=int),
+    bits = np.concatenate([np.zeros(CALIBRATION_LEAD_IN, dtype=int), np.ones(32, dtype=int),
                            np.zeros(144, dtype=int), np.ones(64, dtype=int), np.zeros(1, dtype=int)])
     time, clk, dout = waveform(bits)
     write_columns(tmp_path / "bits.txt", {"time": time, "v(clk)": clk, "v(dout)": dout})

@@ -6,15 +6,10 @@ import numpy as np
 
 from bridgeadc import post
 from bridgeadc.bitstream import MeasurementError, falling_edges, sample_bits, sinc2_mean
+from bridgeadc.windows import CALIBRATION_LEAD_IN, READOUT, READOUT_START, UNTRIMMED
 
 RST_N = "v(rst_n)"
 CODE  = ["v(code3)", "v(code2)", "v(code1)", "v(code0)"]
-
-# Cycle windows after reset, in falling edges of CLK
-LEAD_IN   = 32
-UNTRIMMED = 32
-SEARCH    = 144
-READOUT   = 64
 
 
 def measure(arguments):
@@ -34,9 +29,8 @@ def measure(arguments):
     edges = edges[edges >= release]
     bits = sample_bits(time, columns[post.CLK], columns[post.DOUT], vddl, start_time=release)
 
-    readout_start = LEAD_IN + UNTRIMMED + SEARCH
-    untrimmed = post.window(bits, LEAD_IN, UNTRIMMED, "the untrimmed window")
-    readout = post.window(bits, readout_start, READOUT, "the read-out window")
+    untrimmed = post.window(bits, CALIBRATION_LEAD_IN, UNTRIMMED, "the untrimmed window")
+    readout = post.window(bits, READOUT_START, READOUT, "the read-out window")
 
     post.print_figure("untrimmed_mv", sinc2_mean(untrimmed) * arguments.vref * 1e3)
     post.print_figure("residual_mv", abs(sinc2_mean(readout)) * arguments.vref * 1e3)
@@ -46,7 +40,7 @@ def measure(arguments):
     if present and len(present) < len(CODE):
         raise MeasurementError(f"code columns incomplete: found {', '.join(present)}")
     if present:
-        end = edges[readout_start + READOUT - 1]
+        end = edges[READOUT_START + READOUT - 1]
         levels = [float(np.interp(end, time, columns[name])) for name in CODE]
         if any(0.2 * vddl < level < 0.8 * vddl for level in levels):
             raise MeasurementError(f"code lines at mid-level at t = {end:.6e} s: {levels}")

@@ -12,6 +12,7 @@ import numpy as np
 
 from .bitstream import MeasurementError, sinc2_mean
 from .characterise import ROOT, characterise, summary, unit_sigmas
+from .windows import CALIBRATION_LEAD_IN, SEARCH, TRANSFER_COUNT, TRANSFER_LEAD_IN, UNTRIMMED
 
 SOURCES = [ROOT / "model" / "modulator_model.sv", ROOT / "model" / "model_bench.sv",
            ROOT / "rtl" / "cal_ctrl.sv"]
@@ -19,8 +20,8 @@ SOURCES = [ROOT / "model" / "modulator_model.sv", ROOT / "model" / "model_bench.
 CLOCK_PERIOD = 390.625e-9
 SAMPLE_RATE  = 1.0 / CLOCK_PERIOD
 
-# Calibration as on the transistors: 32 lead-in, 32 untrimmed, 144 search
-CALIBRATION_CYCLES = 32 + 32 + 144 + 8
+# Calibration as on the transistors, ended 8 cycles after the search
+CALIBRATION_CYCLES = CALIBRATION_LEAD_IN + UNTRIMMED + SEARCH + 8
 
 # Tone records of 2^17 samples after a lead-in that lets the loop settle.
 # The tone has the odd number of cycles nearest to 1 kHz (51, 996.1 Hz),
@@ -44,10 +45,6 @@ TONE_FREQUENCY = odd_cycles(TONE_SAMPLES, 1000.0) / (TONE_SAMPLES * CLOCK_PERIOD
 COARSE_LEVELS = [-40.0, -30.0, -20.0, -16.0, -12.0] + [-10.0 + step for step in range(10)]
 FINE_STEP     = 0.25
 REPEAT_SEEDS  = (2, 3, 4, 5)
-
-# Windows of the transfer bench, in falling edges of CLK
-TRANSFER_LEAD_IN = 32
-TRANSFER_COUNT   = 128
 
 
 # ----------------------------------------------------------------------------
@@ -155,7 +152,7 @@ def run(runner, parameter_file, folder, name, cycles, amplitude=0.0, frequency=1
                f"+bits={bits_path}", f"+summary={summary_path}", f"+amplitude={amplitude:.12e}",
                f"+frequency={frequency:.12e}", f"+offset={offset:.12e}",
                f"+calibrate={int(calibrate)}", f"+code={int(code)}", f"+enable={int(enable)}",
-               f"+period={CLOCK_PERIOD * 1e9:.9f}"]
+               f"+period={CLOCK_PERIOD * 1e9:.9f}", f"+lead_in={CALIBRATION_LEAD_IN}"]
     if noise_seed is not None:
         command.append(f"+noise_seed={int(noise_seed)}")
     done = subprocess.run(command, cwd=folder, capture_output=True, text=True)

@@ -5,17 +5,14 @@
 from bridgeadc import post
 from bridgeadc.bitstream import sample_bits, sinc2_mean
 from bridgeadc.model import transfer_model_figures
-
-# Cycle window, in falling edges of CLK
-LEAD_IN = 32
-COUNT   = 128
+from bridgeadc.windows import TRANSFER_COUNT, TRANSFER_LEAD_IN
 
 
 def measure(arguments):
     columns = post.load_run(arguments.dir)
     vddl = post.supply(columns, arguments.vddl)
     bits = sample_bits(columns[post.TIME], columns[post.CLK], columns[post.DOUT], vddl)
-    counted = post.window(bits, LEAD_IN, COUNT, "the transfer count")
+    counted = post.window(bits, TRANSFER_LEAD_IN, TRANSFER_COUNT, "the transfer count")
     mean = sinc2_mean(counted)
 
     post.print_figure("mean", mean)
