@@ -47,8 +47,11 @@ ofs-sweep: deps
 # One bench a block, the shortest that holds it.
 CROSSING_BENCHES := ota1_dc ota2_loop clockgen ls_up comparator int1_step ofs_sweep
 
+# The offset array's samples run on its charge bench, which gives the
+# steps of ofs_sweep within 0.15 mV at tt for about a tenth of the CPU.
 mismatch: deps layout
-	$(PYTHON) -m bridgeadc.records mismatch signoff/modulator.toml --samples 40 --out doc/mismatch.rst
+	$(PYTHON) -m bridgeadc.records mismatch signoff/modulator.toml --samples 40 \
+	  --substitute ofs_sweep=signoff/ofs_array.toml:ofs_charge --out doc/mismatch.rst
 
 crossings: deps layout
 	$(PYTHON) -m bridgeadc.records crossings crossings/blocks.toml \

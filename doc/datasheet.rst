@@ -125,9 +125,10 @@ then raises done with the final code. A +0.35 V bridge offset needs code
 The PDK's sg13_hv models state a maximum drain-source voltage of 3.3 V.
 At the 3.6 V supply every device that sees the whole supply (clock
 drivers, switch gates and level shifter outputs) is overstressed. The
-stress bench measured a peak |VGS| of 3.70 V and a peak |VDS| of 3.70 V
-at ff_cold, and no terminal pair beyond the supply by more than 0.1 V
-(CI run of 2b0d195, transistors with the extracted first integrator).
+stress bench measured a peak |VGS| of 3.69 V and a peak |VDS| of 3.69 V
+at ff_cold, and no terminal pair beyond the supply by more than 0.094 V
+(CI run of f728891, transistors with the extracted first integrator).
+The same deck run once at a 50 ps maximum step gave 0.094 V as well.
 Those devices use the lengths that the process specification rates for
 3.3 V. Lifetime at 3.6 V is a reliability limit that this simulation
 does not show, and it is not characterised here.
@@ -144,6 +145,11 @@ loads. Rows from the model take their parameters from block simulations
 of the same run at the same corner. The OTA noise in the model is an
 estimate from .noise, because ngspice has no periodic noise analysis and
 its devices are silent in transient.
+
+The wire resistance of OTA A is left out of CI. One resistance and
+capacitance extraction of OTA A, run outside CI in a copy of the
+int1_step deck at ss_hot, settles in 139.64 ns against 138.63 ns for the
+capacitance-only extraction of the same layout (160 ns limit).
 
 7.1 Sign-off figures
 --------------------
@@ -227,10 +233,8 @@ and each names its run in its title.
 .. figure:: datasheet/mismatch_sigma.png
 
    Offset sigma of each block against its limit, 40 mismatch samples,
-   transistors. The samples ran on commit 27d11bb, before the DAC gating,
-   the shield tracks and OTA A's track order were changed, and were not
-   run again on the present circuits. The sign-off run's own sigmas of 8
-   and 4 samples are in section 7.1.
+   transistors (``make mismatch`` on commit 94f7c52). The sign-off run's
+   own sigmas of 8 and 4 samples are in section 7.1.
 
 9. Layout
 =========
@@ -242,7 +246,7 @@ areas are listed below.
 =============  ==============  ===================================================
 Cell           Area            Contents
 =============  ==============  ===================================================
-ota1           38,985 um^2     OTA A with its switched-capacitor CMFB
+ota1           49,549 um^2     OTA A with its switched-capacitor CMFB
 int1_sc        78,732 um^2     input, DAC and integration capacitors, switches
 ofs_array      59,946 um^2     15 x 53 fF a side in common centroid, switches
 =============  ==============  ===================================================

@@ -77,12 +77,14 @@ severity, the fix taken and the sign-off row or test that covers it.
      - A 20-cycle lead-in is shorter than start-up, and a failed
        operating point silently turns into a transient one.
      - moderate
-     - A 40-cycle lead-in, a defined start on the OTA outputs, summing
-       nodes and CMFB nodes, and a bench that fails when its log shows
-       the transient fallback. The start is set with .ic, because
-       .nodeset left the summing nodes, which have no DC path, without
-       a solution.
-     - transfer rows, tests of bridgeadc.op_fell_back
+     - A defined start on the OTA outputs, summing nodes and CMFB
+       nodes, and a bench that fails when its log shows the transient
+       fallback. The start is set with .ic, because .nodeset left the
+       summing nodes, which have no DC path, without a solution. From
+       that start the loop is settled within its first cycle on 160-cycle
+       runs at four corners and +-0.5 V (doc/lead_in.rst), and the
+       transfer and calibration decks keep an 8-cycle lead-in.
+     - transfer rows, lead-in record, tests of bridgeadc.op_fell_back
    * - R8
      - At 3.6 V every device across the whole supply exceeds the kit's
        3.3 V drain-source rating.
@@ -160,3 +162,96 @@ severity, the fix taken and the sign-off row or test that covers it.
        model.
      - calibration, calibration_typical, ofs_step_min, ofs_step_max,
        sndr (model)
+
+2. Review of the built circuits
+===============================
+
+Every cell, bench, layout script and the model were read against the
+CI run of 2b0d195. No serious fault was found. The findings below were
+mended, and each names the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - Eleven devices lay outside the sg13_hv model's stated range of
+       0.30 to 10 um a finger: OTA A's input pair (18.75 um fingers),
+       the clock generator's eight line-driver pmos (20 um) and
+       ls_down's output pmos (16 um).
+     - minor
+     - The same widths in 9.375, 5 and 8 um fingers, and OTA A
+       redrawn with 32 fingers a device in two rows.
+     - tests/test_devices.py, which reads the range from the kit's
+       cornerMOShv.lib header and checks every cell under spice/
+   * - R16
+     - OTA A's supply columns were 0.3 um wide (23 and 27 Ohm) with each
+       guard ring tied at one corner. The input row's tracks coupled INP
+       to TAIL by 24.7 fF against 16.0 fF for INN, and FOLDN to TAIL by
+       24.9 against 16.2 fF, and the CMFB tracks ran under different
+       capacitors.
+     - minor
+     - 2 um supply columns, via stacks along each ring, the track orders
+       INP TAIL INN and FOLDN TAIL FOLDP with a rail track at each end of
+       every group, and a mirrored CMFB channel that passes under no
+       plate. A capacitance extraction with every coupling gives 35.12
+       against 34.75 fF and 34.67 against 34.39 fF for the two pairs.
+       One resistance and capacitance extraction, run outside CI, moves
+       int1_settling at ss_hot from 138.63 to 139.64 ns.
+     - ota1 configuration, ota1 and int1 rows on the extracted cell
+   * - R17
+     - int1_sc's bottom-plate tracks took nets in alphabetical order at
+       the top-plate heights, so SUMP coupled 5.2 fF to OUTN against
+       1.8 fF for SUMN to OUTP.
+     - minor
+     - P and N tracks mirrored, and pairs that overlap swap tracks at
+       the array's centre: 2.24 against 2.45 fF for the same pair, and
+       no P and N coupling differs by more than 0.36 fF.
+     - int1_sc configuration, int1_charge_gain, transfer rows
+   * - R18
+     - No run had VDDL at 1.08 V with VDD at 3.6 V, where ls_up's
+       cross-coupled loads are strongest against its pull-downs.
+     - minor
+     - None needed. At ss and sf, -40 C, the shifter switches in 6.13
+       and 5.03 ns, and in at most 6.46 ns over six mismatch samples.
+     - crossings record (ss_cold_high_low, sf_cold_high_low)
+   * - R19
+     - over_supply read 0.0991 V at ff_cold at CI's 1.5 ns step. At a
+       50 ps step the clock generator's N1M dipped 0.144 V below ground,
+       kicked through the gates of XMN1M and XMP1A by the 64 ps fall of
+       CLKB.
+     - moderate
+     - 25 fF on N1M and on its phase-2 twin N2M. over_supply reads
+       0.0935 V at ff_cold at the CI settings and 0.0942 V at a 50 ps
+       step with the default chgtol (stress deck run once outside CI),
+       with the peak now in the comparator's and the clock generator's
+       driven nodes.
+     - over_supply, clockgen rows
+   * - R20
+     - The comparator bench's operating point converged only through
+       the transient fallback at ff_cold, ss_cold and in mismatch
+       samples, because dac_ctrl's stack nodes sat between two off
+       devices.
+     - minor
+     - The bench holds PHI2D high for its first 20 ns, so both stack
+       nodes have a DC path. No corner or sample falls back.
+     - comparator rows
+   * - R21
+     - Comments disagreed with the numbers: the comparator's preamp
+       pole, the int1_step settling band and the transfer lead-in of R7.
+     - minor
+     - The preamp pole is 63 to 81 MHz in an AC run, the band is
+       0.125 mV of the 0.25 V step, and R7 gives the lead-in kept.
+     - none
+   * - R22
+     - One CI run took 742 CPU-minutes and 96 minutes on 8 cores, close
+       to CI's 120-minute limit.
+     - moderate
+     - Transfer and calibration lead-ins of 8 cycles (doc/lead_in.rst),
+       a cut of 24 cycles from each of 21 long runs.
+     - cpu_budget in signoff/pending, README section 5

@@ -157,6 +157,42 @@ Floating plates in the charge-gain operating point
    ground (rshunt) did not help, since the ideal amplifiers multiply its
    pull on the summing nodes by 1e6.
 
+Ring ties of the redrawn OTA A too close for the metal rules
+   *Failure:* the first DRC of the redrawn OTA A found M2.b and M3.b
+   spacing errors at the guard-ring ties.
+   *Cause:* the via stacks along each ring were placed 0.8 um apart, so
+   their Metal2 and Metal3 pads came closer than the spacing rules allow.
+   *Fix:* the stacks sit 1 to 2 um apart, each with its own Metal3 tie
+   to the rail column. DRC and LVS then passed.
+
+Stacked centre crossings in int1_sc
+   *Failure:* the first mirrored int1_sc left SUMP to OUTN at 3.77 fF
+   against 4.81 fF for SUMN to OUTP.
+   *Cause:* the SUM and OUT pairs swapped tracks at the same place, so
+   one crossing lay over the other and could not be even in layers.
+   *Fix:* SUM takes the lowest TopMetal2 slots and OUT the highest
+   Metal4 slots, so the crossings are not stacked: 2.24 against 2.45 fF.
+
+OTA A wire resistance outside CI
+   *Failure:* none; the benches simulate the drawn cells with
+   capacitance only, so OTA A's wire resistance was not known.
+   *Run:* one resistance and capacitance extraction of the redrawn OTA A
+   (Magic extresist, 6843 resistors and 2707 capacitors) put in place of
+   the capacitance-only netlist in a copy of the int1_step deck at
+   ss_hot. It settles in 139.64 ns against 138.63 ns with capacitance
+   only (568 and 218 CPU-s). The 1 ns is the wire resistance that CI does
+   not see, inside the row's 160 ns.
+
+Ground capacitance differs between hierarchical and flat extraction
+   *Seen, not mended:* Magic extracts the same int1_sc layout with
+   65.8 fF from OUTP to VSS and 60.2 fF from OUTN when the cell is
+   extracted hierarchically, as the sign-off extraction does, and with
+   102.0 fF on both when it is flattened first. Couplings between signal
+   nets agree to four decimals. A mirrored copy of the layout gives the
+   same hierarchical figures, so the P and N difference is not in the
+   drawing. Which extraction is right was not settled. The couplings
+   quoted in this section come from flattened extractions.
+
 Run time of the whole-modulator benches
 ========================================
 
@@ -529,6 +565,18 @@ Comparator bench lost its threshold under mismatch
    about the coarse threshold, and the decision cycles at +-1 mV about
    the fine threshold. A run costs about 50 CPU-s at tt against 35.
 
+Comparator bench operating point through dac_ctrl
+   *Failure:* the comparator bench's operating point converged only
+   through the transient fallback at ff_cold, ss_cold and in one of four
+   mismatch samples at tt.
+   *Cause:* with PHI2D and DB both low at the start, dac_ctrl's stack
+   nodes DNM and DPM sit between devices that are off and have no DC
+   path. The latch was not the cause, since STRB and RSTB start low and
+   set it. .nodeset did not help, and .ic on DNM mended ff_cold only.
+   *Fix:* the bench holds PHI2D high for its first 20 ns, before any
+   figure window. No corner or sample falls back, and the decision time
+   moved by under 0.005 ns.
+
 Clock generator
 ===============
 
@@ -561,6 +609,24 @@ Start-gate stack node beyond both rails at ff_cold
    device sees 3.69 V at ff_cold from edge kicks under 0.1 V on driven
    nodes (stress bench). The peak of the whole modulator moved to the
    clock level shifter (4.09 V in the CI run).
+
+Start-gate stack node below ground at a fine step
+   *Failure:* the stress deck at ff_cold with a 50 ps maximum step and
+   the default chgtol read 0.144 V beyond the supply, against 0.099 V at
+   the CI settings, on xclk.xmn1m and xclk.xmp1a.
+   *Cause:* N1M dipped 0.14 V below ground about 1.3 ns after every
+   rising CLK. The clock inverter is lightly loaded, so CLKB falls in
+   64 ps and kicks N1M through the gates of XMN1M, which is turning off,
+   and XMP1A, which is turning on, while only the weak XMP1A holds the
+   node. The clock generator bench alone gave the same dip at steps down
+   to 2 ps, so it is not a step error. Slowing CLKB instead (its nmos
+   0.5u/2u) halved the dip but raised CLKB itself 0.14 V above the
+   supply through the same gate coupling from CLK.
+   *Fix:* 25 fF on N1M and on its phase 2 twin N2M. The clock generator
+   bench gives a dip of 0.054 V at ff_cold with the gap unchanged at
+   4.41 ns. The stress deck reads 0.0935 V at the CI settings and
+   0.0942 V at the 50 ps step (413 CPU-s), now on the comparator's latch
+   and the clock generator's early tap.
 
 Operating point of the clock generator
    *Failure:* the operating point did not converge.

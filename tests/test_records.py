@@ -13,6 +13,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
+from bridgeadc.windows import CALIBRATION_CYCLES, CALIBRATION_LEAD_IN, READOUT_START  # noqa: E402
 from bridgeadc import MeasurementError  # noqa: E402
 from bridgeadc.records import (  # noqa: E402
     calibration_figures,
@@ -27,6 +28,7 @@ from bridgeadc.records import (  # noqa: E402
     read_rows,
     read_seed,
     read_values,
+    substitutes,
     sample_figures,
     split_where,
     summary,
@@ -285,11 +287,11 @@ def test_offsets_hold_both_ends_and_zero():
 def calibration_bits():
     """Lead-in and search high. The untrimmed window is low but for its
     fifth cycle (weight 5), the read-out low but for its eleventh (weight 11)."""
-    bits = np.ones(272, dtype=int)
-    bits[32:64] = 0
-    bits[36] = 1
-    bits[208:272] = 0
-    bits[218] = 1
+    bits = np.ones(CALIBRATION_CYCLES, dtype=int)
+    bits[CALIBRATION_LEAD_IN:CALIBRATION_LEAD_IN + 32] = 0
+    bits[CALIBRATION_LEAD_IN + 4] = 1
+    bits[READOUT_START:] = 0
+    bits[READOUT_START + 10] = 1
     return bits
 
 
@@ -308,7 +310,7 @@ def test_calibration_windows_known_answer():
 
 def test_calibration_run_too_short_fails():
     with pytest.raises(MeasurementError):
-        calibration_figures(calibration_bits()[:271])
+        calibration_figures(calibration_bits()[:-1])
 
 
 def test_calibration_windows_do_not_shift():
@@ -355,3 +357,21 @@ def test_transistor_calibration_points(tmp_path):
 def test_list_table_reads_back():
     lines = list_table("The table follows.", ["Corner", "Value"], [["tt", "1.0"], ["ss_hot", ""]])
     assert read_list_tables("\n".join(lines)) == [[["Corner", "Value"], ["tt", "1.0"], ["ss_hot", ""]]]
+
+
+# ----------------------------------------------------------------------------
+# Substitute benches of the mismatch record
+# ----------------------------------------------------------------------------
+
+def test_substitute_names_configuration_and_bench():
+    found = substitutes(["ofs_sweep=signoff/ofs_array.toml:ofs_charge"])
+    assert found == {"ofs_sweep": (Path("signoff/ofs_array.toml"), "ofs_charge")}
+    assert substitutes(None) == {}
+
+
+@pytest.mark.parametrize("item", ["ofs_sweep", "ofs_sweep=ofs_charge",
+                                  "ofs_sweep=signoff/ofs_array:ofs_charge",
+                                  "ofs_sweep=signoff/ofs_array.toml:"])
+def test_garbled_substitute_fails(item):
+    with pytest.raises(MeasurementError, match="not BENCH=CONFIG"):
+        substitutes([item])

@@ -5,13 +5,16 @@
 import argparse
 import copy
 import csv
+import io
 import json
 import math
+import os
 import re
 import resource
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -21,7 +24,7 @@ if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bridgeadc.bitstream import MeasurementError, sinc2_mean  # noqa: E402
-from bridgeadc.calibration import LEAD_IN, READOUT, SEARCH, UNTRIMMED  # noqa: E402
+from bridgeadc.windows import CALIBRATION_CYCLES, CALIBRATION_LEAD_IN, READOUT_START, UNTRIMMED  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SEED   = re.compile(r"^\.options?\b.*\bseed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
@@ -180,9 +183,9 @@ def limit_text(row):
 # Runs
 # ----------------------------------------------------------------------------
 
-def run_bench(config, bench, corner, samples, log):
+def run_bench(config, bench, corner, samples, log, out=None):
     command = ["signoff", "sim", str(config), bench, "--corner", corner,
-               "--samples", str(samples)]
+               "--samples", str(samples)] + (["--out", str(out)] if out else [])
     result = subprocess.run(command, capture_output=True, text=True)
     log.write(f"$ {' '.join(command)}\n{result.stdout}{result.stderr}\n")
     log.flush()
@@ -211,6 +214,19 @@ def mismatch_rows(config):
     if not rows:
         raise MeasurementError("the configuration has no mismatch rows")
     return [row for row in rows if row["figure"].split(".")[0] not in WHOLE_MODULATOR]
+
+
+def substitutes(items):
+    """{bench: (configuration, bench)} from BENCH=CONFIG:OTHER items, for a
+    row whose samples are taken on a cheaper bench of another configuration
+    that prints the same figures."""
+    found = {}
+    for item in items or []:
+        match = re.fullmatch(r"(\w+)=([^:=]+\.toml):(\w+)", item)
+        if not match:
+            raise MeasurementError(f"substitute '{item}' is not BENCH=CONFIG.toml:BENCH")
+        found[match.group(1)] = (Path(match.group(2)), match.group(3))
+    return found
 
 
 def drawn_cells(config):
@@ -256,7 +272,7 @@ def mismatch(arguments):
             raise MeasurementError("no mismatch row reads the listed benches")
     drawn = drawn_cells(config)
     benches = sorted({row["figure"].split(".")[0] for row in rows})
-    name = config.get("name", config_path.stem)
+    replaced = substitutes(arguments.substitute)
     build = Path("build")
     build.mkdir(exist_ok=True)
 
@@ -264,16 +280,18 @@ def mismatch(arguments):
     started = datetime.now(timezone.utc)
     with open(build / "mismatch.log", "a" if arguments.from_runs else "w") as log:
         for bench in benches:
-            folder = build / "signoff" / f"{name}.sim.{bench}" / "spec"
+            run_config, run_bench_name = replaced.get(bench, (config_path, bench))
+            run_name = tomllib.loads(run_config.read_text()).get("name", run_config.stem)
+            folder = build / "signoff" / f"{run_name}.sim.{run_bench_name}" / "spec"
             if arguments.from_runs:
-                deck = folder / bench / "tt_sample_1" / "run.sp"
+                deck = folder / run_bench_name / "tt_sample_1" / "run.sp"
                 if not deck.is_file():
-                    raise MeasurementError(f"no earlier run of {bench} in {folder}")
+                    raise MeasurementError(f"no earlier run of {run_bench_name} in {folder}")
                 made = datetime.fromtimestamp(deck.stat().st_mtime, timezone.utc)
                 started = min(started, made)
             else:
-                run_bench(config_path, bench, "tt", arguments.samples, log)
-            results[bench] = sample_figures(folder, bench, "tt", arguments.samples)
+                run_bench(run_config, run_bench_name, "tt", arguments.samples, log)
+            results[bench] = sample_figures(folder, run_bench_name, "tt", arguments.samples)
 
     lines = [
         "Mismatch at typical",
@@ -328,6 +346,8 @@ def mismatch(arguments):
         failures += [(row["name"], seed, "no value (run failed)") for seed in missing]
         limit = ("sigma " if row.get("statistic") == "sigma" else "") + limit_text(row)
         netlist = "extracted" if row.get("cell") in drawn else "schematic"
+        if bench in replaced:
+            netlist += f", {replaced[bench][1]} bench of {replaced[bench][0].name}"
         lines += [
             f"   * - {row['name']}",
             f"     - {netlist}",
@@ -366,17 +386,25 @@ def crossings(arguments):
         raise MeasurementError(f"{config_path} names no corner or no bench")
     described = {corner["name"]: corner for corner in config["corner"]}
 
+    # Each run writes a folder of its own, so the runs can share the cores.
+    # The log and the record keep the bench and corner order.
+    pairs = [(bench, corner) for bench in benches for corner in corners]
+    logs = [io.StringIO() for _ in pairs]
+    with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        results = list(pool.map(
+            lambda index: run_bench(config_path, *pairs[index], 0, logs[index],
+                                    Path("build") / "crossings" / "-".join(pairs[index])),
+            range(len(pairs))))
+    (Path("build") / "crossings.log").write_text("".join(log.getvalue() for log in logs))
+
     found = []
-    with open(Path("build") / "crossings.log", "w") as log:
-        for bench in benches:
-            for corner in corners:
-                result = run_bench(config_path, bench, corner, 0, log)
-                rows = read_rows(result.stdout)
-                if not rows:
-                    last = (result.stdout + result.stderr).strip().splitlines()
-                    found.append((bench, corner, None, last[-1] if last else "no output"))
-                for row in rows:
-                    found.append((bench, corner, row, None))
+    for (bench, corner), result in zip(pairs, results):
+        rows = read_rows(result.stdout)
+        if not rows:
+            last = (result.stdout + result.stderr).strip().splitlines()
+            found.append((bench, corner, None, last[-1] if last else "no output"))
+        for row in rows:
+            found.append((bench, corner, row, None))
 
     lines = [
         "Crossings of the operating ranges",
@@ -443,9 +471,6 @@ SEED_STEPS = [-1.5, -1.0, -0.5, 0.0, 0.5, 1.0]
 
 CORNER_ORDER = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 
-# Lead-in, untrimmed, search and read-out, as on the transistors
-CALIBRATION_CYCLES = LEAD_IN + UNTRIMMED + SEARCH + READOUT
-
 
 def offsets(step):
     """Bridge offsets over the array's range, with -0.4, 0 and +0.4 V among them."""
@@ -459,11 +484,10 @@ def calibration_figures(bits, vref=1.0):
     """Untrimmed offset and residual in mV from the bits of a calibration
     run, read in the transistor bench's windows."""
     bits = np.asarray(bits)
-    readout = LEAD_IN + UNTRIMMED + SEARCH
-    if bits.size < readout + READOUT:
-        raise MeasurementError(f"{bits.size} bits, the read-out ends at {readout + READOUT}")
-    untrimmed = sinc2_mean(bits[LEAD_IN:LEAD_IN + UNTRIMMED]) * vref * 1e3
-    residual = abs(sinc2_mean(bits[readout:readout + READOUT])) * vref * 1e3
+    if bits.size < CALIBRATION_CYCLES:
+        raise MeasurementError(f"{bits.size} bits, the read-out ends at {CALIBRATION_CYCLES}")
+    untrimmed = sinc2_mean(bits[CALIBRATION_LEAD_IN:CALIBRATION_LEAD_IN + UNTRIMMED]) * vref * 1e3
+    residual = abs(sinc2_mean(bits[READOUT_START:CALIBRATION_CYCLES])) * vref * 1e3
     return untrimmed, residual
 
 
@@ -849,6 +873,8 @@ def main(argv=None):
     sweep.add_argument("config")
     sweep.add_argument("--samples", type=int, default=40)
     sweep.add_argument("--benches", nargs="+")
+    sweep.add_argument("--substitute", nargs="+", metavar="BENCH=CONFIG:BENCH",
+                       help="take a bench's samples on another configuration's bench")
     sweep.add_argument("--from-runs", action="store_true",
                        help="read the samples that the last signoff sim runs left in build/")
     sweep.add_argument("--out", default="doc/mismatch.rst")
@@ -856,6 +882,8 @@ def main(argv=None):
     cross = commands.add_parser("crossings")
     cross.add_argument("config")
     cross.add_argument("--benches", nargs="+", required=True)
+    cross.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                       help="signoff sim runs at once")
     cross.add_argument("--out", default="doc/crossings.rst")
     cross.set_defaults(run=crossings)
 

@@ -44,7 +44,7 @@ junction-area defaults and estimated wire loads. The real-number model
 (model/) takes its parameters from block simulations of the same run at
 the same corner.
 
-The figures below come from the CI run of 2b0d195 on a clean clone
+The figures below come from the CI run of f728891 on a clean clone
 (`.ci/run`, 2026-12-24), which ended SIGNOFF PASS for every
 configuration and LOCK PASS. The datasheet's figure table (section 7.1 of
 doc/datasheet.rst) is generated from the same run and gives every row at
@@ -52,56 +52,62 @@ every corner.
 
 | row | limit | tt | worst corner | source | run |
 |---|---|---|---|---|---|
-| transfer, sinc2 mean of 128 cycles | error at most 0.02 (0.01 at tt) | 0.0014 at +-0.5 V, 0 at 0 V | 0.0024 at -0.5 V (ff_cold) | transistors, extracted integrator | CI of 2b0d195 |
-| transfer_mismatch, 3 samples at 0 V | at most 0.01 | 0.0010 to 0.0024 | | transistors, extracted integrator | CI of 2b0d195 |
-| model_agreement, model minus transistors | at most 0.005 | 0.0010 at -0.5 V | 0.0019 at -0.5 V (ff_cold) | model and transistors | CI of 2b0d195 |
-| sndr, peak in 10 kHz (ss_hot only) | at least 80 dB | | 83.07 dB at ss_hot (stretch 86 dB missed) | model | CI of 2b0d195 |
-| sfdr_stretch (ss_hot only) | at least 90 dB | | 95.3 dB at ss_hot | model | CI of 2b0d195 |
-| calibration residual at +0.35 V | at most 75 mV | 0 mV (code 14) | 3.79 mV (ss_cold, ff_cold, code 14) | transistors with the logic | CI of 2b0d195 (tt also at -0.35 V, 5.68 mV, code 1, and 0 V, 26.5 mV, code 7) |
-| ota1_gain, over +-0.8 V output | at least 60 dB | 85.9 dB | 82.6 dB (ss_hot) | extracted | CI of 2b0d195 |
-| ota1_phase_margin | at least 60 deg | 70.8 deg | 69.2 deg (ff_cold) | extracted | CI of 2b0d195 |
-| ota1_cm_phase_margin | at least 45 deg | 84.3 deg | 83.5 deg (ss_hot) | extracted | CI of 2b0d195 |
-| int1_settling | at most 160 ns | 83.3 ns | 138.2 ns (ss_hot) | extracted | CI of 2b0d195 |
-| startup | at most 12.5 us | 9.38 us | 9.38 us (ss_hot, ss_cold; 8.98 us at ff_cold) | transistors, extracted integrator | CI of 2b0d195 |
-| power | at most 3.5 mW | 1.21 mW | (tt only) | transistors, extracted integrator | CI of 2b0d195 |
-| ofs_step_min and ofs_step_max | 47.7 to 58.3 mV | 53.46 to 54.15 mV | 53.31 to 54.37 mV (ss_cold, ff_cold) | extracted | CI of 2b0d195 |
-| over_supply | at most 0.1 V | 0.082 V | 0.099 V (ff_cold) | transistors, extracted integrator | CI of 2b0d195 |
-| comparator_decision | at most 20 ns | 4.39 ns | 7.66 ns (ss_hot) | schematic | CI of 2b0d195 |
-| ota1_offset sigma, 8 samples | at most 1 mV | 0.40 mV | | extracted | CI of 2b0d195 |
-| comparator_offset sigma, 4 samples | at most 10 mV | 4.83 mV | | schematic | CI of 2b0d195 |
-| logic_bench failures, 94 cases | 0 | 0 | (one run) | RTL around a bitstream model of the loop | CI of 2b0d195 |
-| logic_reset unknown outputs | 0 | 0 | (one run) | RTL, Icarus | CI of 2b0d195 |
-| flow violations (routing and DRC without density rules) | 0 | 0 | (one run) | routed cal_ctrl | CI of 2b0d195 |
-| flow slack with 5 % derate | at least 0 ns | | setup 131.9 ns slow, 133.8 ns fast; hold 0.375 ns slow, 0.127 ns fast | routed cal_ctrl | CI of 2b0d195 |
+| transfer, sinc2 mean of 128 cycles | error at most 0.02 (0.01 at tt) | 0.0010 at +-0.5 V, 0 at 0 V | 0.0014 at -0.5 V (ss_hot) | transistors, extracted integrator | CI of f728891 |
+| transfer_mismatch, 3 samples at 0 V | at most 0.01 | 0 to 0.0029 | | transistors, extracted integrator | CI of f728891 |
+| model_agreement, model minus transistors | at most 0.005 | 0.0010 at -0.5 V | 0.0014 at -0.5 V (ss_hot) | model and transistors | CI of f728891 |
+| sndr, peak in 10 kHz (ss_hot only) | at least 80 dB | | 82.59 dB at ss_hot, -5 dBFS (stretch 86 dB missed) | model | CI of f728891 |
+| sfdr_stretch (ss_hot only) | at least 90 dB | | 94.5 dB at ss_hot | model | CI of f728891 |
+| calibration residual at +0.35 V | at most 75 mV | 3.79 mV (code 14) | 5.68 mV (ss_hot, ss_cold, code 14) | transistors with the logic | CI of f728891 (tt also at -0.35 V, 1.89 mV, code 1, and 0 V, 28.4 mV, code 7) |
+| ota1_gain, over +-0.8 V output | at least 60 dB | 85.9 dB | 82.5 dB (ss_hot) | extracted | CI of f728891 |
+| ota1_phase_margin | at least 60 deg | 70.7 deg | 69.1 deg (ff_cold) | extracted | CI of f728891 |
+| ota1_cm_phase_margin | at least 45 deg | 84.3 deg | 83.5 deg (ss_hot) | extracted | CI of f728891 |
+| int1_settling | at most 160 ns | 83.5 ns | 138.8 ns (ss_hot) | extracted | CI of f728891 |
+| startup | at most 12.5 us | 8.98 us | 9.38 us (ss_hot, ss_cold) | transistors, extracted integrator | CI of f728891 |
+| power | at most 3.5 mW | 1.22 mW | (tt only) | transistors, extracted integrator | CI of f728891 |
+| ofs_step_min and ofs_step_max | 47.7 to 58.3 mV | 53.45 to 54.15 mV | 53.31 to 54.36 mV (ss_cold, ff_cold) | extracted | CI of f728891 |
+| over_supply | at most 0.1 V | 0.080 V | 0.094 V (ff_cold) | transistors, extracted integrator | CI of f728891 |
+| comparator_decision | at most 20 ns | 4.39 ns | 7.66 ns (ss_hot) | schematic | CI of f728891 |
+| ota1_offset sigma, 8 samples | at most 1 mV | 0.60 mV | | extracted | CI of f728891 |
+| comparator_offset sigma, 4 samples | at most 10 mV | 4.83 mV | | schematic | CI of f728891 |
+| logic_bench failures, 94 cases | 0 | 0 | (one run) | RTL around a bitstream model of the loop | CI of f728891 |
+| logic_reset unknown outputs | 0 | 0 | (one run) | RTL, Icarus | CI of f728891 |
+| flow violations (routing and DRC without density rules) | 0 | 0 | (one run) | routed cal_ctrl | CI of f728891 |
+| flow slack with 5 % derate | at least 0 ns | | setup 131.9 ns slow, 133.8 ns fast; hold 0.375 ns slow, 0.127 ns fast | routed cal_ctrl | CI of f728891 |
 
 The drawn cells pass their own sign-off (DRC, LVS and one row each) in
-the CI run of 2b0d195, with SIGNOFF PASS for each. Their
+the CI run of f728891, with SIGNOFF PASS for each. Their
 areas are given below.
 
 | cell | area | own row |
 |---|---|---|
-| ota1 | 38,985 um^2 | DC gain over +-0.8 V output, 82.6 dB worst (ss_hot) |
-| int1_sc | 78,732 um^2 | charge gain Cs/Ci, 0.2517 to 0.2520 |
+| ota1 | 49,549 um^2 | DC gain over +-0.8 V output, 82.5 dB worst (ss_hot) |
+| int1_sc | 78,732 um^2 | charge gain Cs/Ci, 0.2514 to 0.2517 |
 | ofs_array | 59,946 um^2 | array step against an ideal virtual ground, 53.46 to 54.49 mV |
 
 The mismatch rows run a few samples at tt in CI. `make mismatch` ran 40
-samples of each block bench at tt on commit 27d11bb, before the DAC
-gating, the shield tracks and OTA A's track order were changed, and every
-sample met its row (doc/mismatch.rst): OTA A offset sigma 0.46 mV, OTA B
-1.98 mV, comparator 6.8 mV, int1 settling 83.5 ns worst. It was not rerun
-on the present circuits. `make crossings` ran each block's shortest
-bench at six crossings of the operating ranges on 43aa0e7, and every row
-was met (doc/crossings.rst).
+samples of each block bench at tt on commit 94f7c52, and every sample met
+its row (doc/mismatch.rst): OTA A offset sigma 0.47 mV, OTA B 1.98 mV,
+comparator 6.8 mV, int1 settling 84.8 ns worst. The offset array's
+samples ran on its charge bench (ofs_charge, the array on an ideal
+integrator), whose steps at tt are within 0.15 mV of ofs_sweep's, for a
+tenth of the CPU. The record took 231 CPU-minutes. `make crossings` ran
+each block's shortest bench at eight crossings of the operating ranges,
+among them VDD at 3.6 V with VDDL at 1.08 V and -40 C for the level
+shifter, on the same circuits, and every row was met (doc/crossings.rst,
+90 CPU-minutes).
 
 The records of the model (`make sndr-sweep`, `make cal-sweep` and
 `make mismatch-model`) are in doc/sndr_sweep.rst, doc/cal_sweep.rst and
 doc/mismatch_model.rst, each naming its run. At its peak the model gives
 83.85 dB at tt (-3.0 dBFS) and 83.13 dB at ss_hot (-2.5 dBFS) in the
-sweep, and 82.84 to 83.69 dB over 40 mismatch seeds at tt.
+sweep, and 82.84 to 83.69 dB over 40 mismatch seeds at tt. These model
+records ran before OTA A was redrawn and were not run again, so their
+OTA A parameters are those of the earlier drawing. The sndr row of the
+CI run of f728891, on the redrawn OTA A, gives 82.59 dB at ss_hot.
 
 Every part of the specification is built, and every row is met in the
-CI run of 2b0d195 but three stretch rows: the 86 dB peak SNDR (83.07 dB)
-and the 3.3 V peak |VGS| and |VDS| (3.70 V at ff_cold, the overstress
+CI run of f728891 but three stretch rows: the 86 dB peak SNDR (82.59 dB)
+and the 3.3 V peak |VGS| and |VDS| (3.69 V at ff_cold, the overstress
 that section 6 of the datasheet states).
 One figure is unmet and listed in signoff/pending, which CI prints: the
 CPU budget of the whole-modulator benches (cpu_budget).
@@ -193,6 +199,25 @@ transfer runs (each with its model comparison) took about 414 of those
 CPU-minutes and the six calibration runs about 228, from the times of
 their run folders. On a 2-core machine the same run would take about six
 hours. The missed budgets are listed in signoff/pending as cpu_budget.
+
+The CI run of f728891, with OTA A redrawn and the 8-cycle lead-ins, took
+89.4 minutes and 680 CPU-minutes on 8 cores (`/usr/bin/time bash
+.ci/run` on a clean clone) and ended SIGNOFF PASS on every
+configuration. From the times of its run folders, the 15 transfer runs
+took about 346 CPU-minutes and the six calibration runs about 211. The
+whole run is still 2.8 times the 240 CPU-minute budget, and on a 2-core
+machine it would take about 5.7 hours.
+
+The transfer and calibration decks start from an operating point with
+the supplies up, and their lead-ins were 32 cycles, sized from the
+start-up row. The lead-in record (doc/lead_in.rst, 160-cycle transfer
+runs at four corners and +-0.5 V on 2ed69a3, 1510 to 1550 CPU-s a run
+with its post, eight runs at once)
+finds no window from the first cycle on that moves by more than the
+settled windows move with their position alone, so both decks now keep
+8 cycles: 136 cycles a transfer run and 248 a calibration run. The
+windows are set once, in tools/bridgeadc/windows.py, which the posts,
+the model and the records import, and a test holds the decks to them.
 
 The model, logic and flow benches are short. Their single runs of
 2026-12-24, timed with /usr/bin/time, are listed below.
