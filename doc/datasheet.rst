@@ -233,7 +233,7 @@ and each names its run in its title.
 .. figure:: datasheet/mismatch_sigma.png
 
    Offset sigma of each block against its limit, 40 mismatch samples,
-   transistors (``make mismatch`` on commit 94f7c52). The sign-off run's
+   transistors (``make mismatch`` on commit 5b791a6). The sign-off run's
    own sigmas of 8 and 4 samples are in section 7.1.
 
 9. Layout

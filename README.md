@@ -85,7 +85,7 @@ areas are given below.
 | ofs_array | 59,946 um^2 | array step against an ideal virtual ground, 53.46 to 54.49 mV |
 
 The mismatch rows run a few samples at tt in CI. `make mismatch` ran 40
-samples of each block bench at tt on commit 94f7c52, and every sample met
+samples of each block bench at tt on commit 5b791a6, and every sample met
 its row (doc/mismatch.rst): OTA A offset sigma 0.47 mV, OTA B 1.98 mV,
 comparator 6.8 mV, int1 settling 84.8 ns worst. The offset array's
 samples ran on its charge bench (ofs_charge, the array on an ideal
