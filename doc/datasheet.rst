@@ -127,7 +127,7 @@ At the 3.6 V supply every device that sees the whole supply (clock
 drivers, switch gates and level shifter outputs) is overstressed. The
 stress bench measured a peak |VGS| of 3.69 V and a peak |VDS| of 3.69 V
 at ff_cold, and no terminal pair beyond the supply by more than 0.094 V
-(CI run of f728891, transistors with the extracted first integrator).
+(CI run of 4a4c082, transistors with the extracted first integrator).
 The same deck run once at a 50 ps maximum step gave 0.094 V as well.
 Those devices use the lengths that the process specification rates for
 3.3 V. Lifetime at 3.6 V is a reliability limit that this simulation

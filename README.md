@@ -44,38 +44,38 @@ junction-area defaults and estimated wire loads. The real-number model
 (model/) takes its parameters from block simulations of the same run at
 the same corner.
 
-The figures below come from the CI run of f728891 on a clean clone
-(`.ci/run`, 2026-12-24), which ended SIGNOFF PASS for every
+The figures below come from the CI run of 4a4c082 on a clean clone
+(`.ci/run`, 2026-12-25), which ended SIGNOFF PASS for every
 configuration and LOCK PASS. The datasheet's figure table (section 7.1 of
 doc/datasheet.rst) is generated from the same run and gives every row at
 every corner.
 
 | row | limit | tt | worst corner | source | run |
 |---|---|---|---|---|---|
-| transfer, sinc2 mean of 128 cycles | error at most 0.02 (0.01 at tt) | 0.0010 at +-0.5 V, 0 at 0 V | 0.0014 at -0.5 V (ss_hot) | transistors, extracted integrator | CI of f728891 |
-| transfer_mismatch, 3 samples at 0 V | at most 0.01 | 0 to 0.0029 | | transistors, extracted integrator | CI of f728891 |
-| model_agreement, model minus transistors | at most 0.005 | 0.0010 at -0.5 V | 0.0014 at -0.5 V (ss_hot) | model and transistors | CI of f728891 |
-| sndr, peak in 10 kHz (ss_hot only) | at least 80 dB | | 82.59 dB at ss_hot, -5 dBFS (stretch 86 dB missed) | model | CI of f728891 |
-| sfdr_stretch (ss_hot only) | at least 90 dB | | 94.5 dB at ss_hot | model | CI of f728891 |
-| calibration residual at +0.35 V | at most 75 mV | 3.79 mV (code 14) | 5.68 mV (ss_hot, ss_cold, code 14) | transistors with the logic | CI of f728891 (tt also at -0.35 V, 1.89 mV, code 1, and 0 V, 28.4 mV, code 7) |
-| ota1_gain, over +-0.8 V output | at least 60 dB | 85.9 dB | 82.5 dB (ss_hot) | extracted | CI of f728891 |
-| ota1_phase_margin | at least 60 deg | 70.7 deg | 69.1 deg (ff_cold) | extracted | CI of f728891 |
-| ota1_cm_phase_margin | at least 45 deg | 84.3 deg | 83.5 deg (ss_hot) | extracted | CI of f728891 |
-| int1_settling | at most 160 ns | 83.5 ns | 138.8 ns (ss_hot) | extracted | CI of f728891 |
-| startup | at most 12.5 us | 8.98 us | 9.38 us (ss_hot, ss_cold) | transistors, extracted integrator | CI of f728891 |
-| power | at most 3.5 mW | 1.22 mW | (tt only) | transistors, extracted integrator | CI of f728891 |
-| ofs_step_min and ofs_step_max | 47.7 to 58.3 mV | 53.45 to 54.15 mV | 53.31 to 54.36 mV (ss_cold, ff_cold) | extracted | CI of f728891 |
-| over_supply | at most 0.1 V | 0.080 V | 0.094 V (ff_cold) | transistors, extracted integrator | CI of f728891 |
-| comparator_decision | at most 20 ns | 4.39 ns | 7.66 ns (ss_hot) | schematic | CI of f728891 |
-| ota1_offset sigma, 8 samples | at most 1 mV | 0.60 mV | | extracted | CI of f728891 |
-| comparator_offset sigma, 4 samples | at most 10 mV | 4.83 mV | | schematic | CI of f728891 |
-| logic_bench failures, 94 cases | 0 | 0 | (one run) | RTL around a bitstream model of the loop | CI of f728891 |
-| logic_reset unknown outputs | 0 | 0 | (one run) | RTL, Icarus | CI of f728891 |
-| flow violations (routing and DRC without density rules) | 0 | 0 | (one run) | routed cal_ctrl | CI of f728891 |
-| flow slack with 5 % derate | at least 0 ns | | setup 131.9 ns slow, 133.8 ns fast; hold 0.375 ns slow, 0.127 ns fast | routed cal_ctrl | CI of f728891 |
+| transfer, sinc2 mean of 128 cycles | error at most 0.02 (0.01 at tt) | 0.0010 at +-0.5 V, 0 at 0 V | 0.0014 at -0.5 V (ss_hot) | transistors, extracted integrator | CI of 4a4c082 |
+| transfer_mismatch, 3 samples at 0 V | at most 0.01 | 0 to 0.0029 | | transistors, extracted integrator | CI of 4a4c082 |
+| model_agreement, model minus transistors | at most 0.005 | 0.0010 at -0.5 V | 0.0014 at -0.5 V (ss_hot) | model and transistors | CI of 4a4c082 |
+| sndr, peak in 10 kHz (ss_hot only) | at least 80 dB | | 82.59 dB at ss_hot, -5 dBFS (stretch 86 dB missed) | model | CI of 4a4c082 |
+| sfdr_stretch (ss_hot only) | at least 90 dB | | 94.5 dB at ss_hot | model | CI of 4a4c082 |
+| calibration residual at +0.35 V | at most 75 mV | 3.79 mV (code 14) | 5.68 mV (ss_hot, ss_cold, code 14) | transistors with the logic | CI of 4a4c082 (tt also at -0.35 V, 1.89 mV, code 1, and 0 V, 28.4 mV, code 7) |
+| ota1_gain, over +-0.8 V output | at least 60 dB | 85.9 dB | 82.5 dB (ss_hot) | extracted | CI of 4a4c082 |
+| ota1_phase_margin | at least 60 deg | 70.7 deg | 69.1 deg (ff_cold) | extracted | CI of 4a4c082 |
+| ota1_cm_phase_margin | at least 45 deg | 84.3 deg | 83.5 deg (ss_hot) | extracted | CI of 4a4c082 |
+| int1_settling | at most 160 ns | 83.5 ns | 138.8 ns (ss_hot) | extracted | CI of 4a4c082 |
+| startup | at most 12.5 us | 8.98 us | 9.38 us (ss_hot, ss_cold) | transistors, extracted integrator | CI of 4a4c082 |
+| power | at most 3.5 mW | 1.22 mW | (tt only) | transistors, extracted integrator | CI of 4a4c082 |
+| ofs_step_min and ofs_step_max | 47.7 to 58.3 mV | 53.45 to 54.15 mV | 53.31 to 54.36 mV (ss_cold, ff_cold) | extracted | CI of 4a4c082 |
+| over_supply | at most 0.1 V | 0.080 V | 0.094 V (ff_cold) | transistors, extracted integrator | CI of 4a4c082 |
+| comparator_decision | at most 20 ns | 4.39 ns | 7.66 ns (ss_hot) | schematic | CI of 4a4c082 |
+| ota1_offset sigma, 8 samples | at most 1 mV | 0.60 mV | | extracted | CI of 4a4c082 |
+| comparator_offset sigma, 4 samples | at most 10 mV | 4.83 mV | | schematic | CI of 4a4c082 |
+| logic_bench failures, 94 cases | 0 | 0 | (one run) | RTL around a bitstream model of the loop | CI of 4a4c082 |
+| logic_reset unknown outputs | 0 | 0 | (one run) | RTL, Icarus | CI of 4a4c082 |
+| flow violations (routing and DRC without density rules) | 0 | 0 | (one run) | routed cal_ctrl | CI of 4a4c082 |
+| flow slack with 5 % derate | at least 0 ns | | setup 131.9 ns slow, 133.8 ns fast; hold 0.375 ns slow, 0.127 ns fast | routed cal_ctrl | CI of 4a4c082 |
 
 The drawn cells pass their own sign-off (DRC, LVS and one row each) in
-the CI run of f728891, with SIGNOFF PASS for each. Their
+the CI run of 4a4c082, with SIGNOFF PASS for each. Their
 areas are given below.
 
 | cell | area | own row |
@@ -90,11 +90,13 @@ its row (doc/mismatch.rst): OTA A offset sigma 0.47 mV, OTA B 1.98 mV,
 comparator 6.8 mV, int1 settling 84.8 ns worst. The offset array's
 samples ran on its charge bench (ofs_charge, the array on an ideal
 integrator), whose steps at tt are within 0.15 mV of ofs_sweep's, for a
-tenth of the CPU. The record took 231 CPU-minutes. `make crossings` ran
-each block's shortest bench at eight crossings of the operating ranges,
-among them VDD at 3.6 V with VDDL at 1.08 V and -40 C for the level
-shifter, on the same circuits, and every row was met (doc/crossings.rst,
-90 CPU-minutes).
+tenth of the CPU. `make crossings` ran each block's shortest bench at
+eight crossings of the operating ranges, among them VDD at 3.6 V with
+VDDL at 1.08 V and -40 C for the level shifter, on the same circuits
+(commit 78206ef, which changed only the mismatch record), and every row
+was met (doc/crossings.rst). Timed with `time`, the two records took 310
+CPU-minutes when run one after the other, and the crossings record alone
+89, so the mismatch record took about 220.
 
 The records of the model (`make sndr-sweep`, `make cal-sweep` and
 `make mismatch-model`) are in doc/sndr_sweep.rst, doc/cal_sweep.rst and
@@ -103,10 +105,10 @@ doc/mismatch_model.rst, each naming its run. At its peak the model gives
 sweep, and 82.84 to 83.69 dB over 40 mismatch seeds at tt. These model
 records ran before OTA A was redrawn and were not run again, so their
 OTA A parameters are those of the earlier drawing. The sndr row of the
-CI run of f728891, on the redrawn OTA A, gives 82.59 dB at ss_hot.
+CI run of 4a4c082, on the redrawn OTA A, gives 82.59 dB at ss_hot.
 
 Every part of the specification is built, and every row is met in the
-CI run of f728891 but three stretch rows: the 86 dB peak SNDR (82.59 dB)
+CI run of 4a4c082 but three stretch rows: the 86 dB peak SNDR (82.59 dB)
 and the 3.3 V peak |VGS| and |VDS| (3.69 V at ff_cold, the overstress
 that section 6 of the datasheet states).
 One figure is unmet and listed in signoff/pending, which CI prints: the
@@ -200,13 +202,16 @@ CPU-minutes and the six calibration runs about 228, from the times of
 their run folders. On a 2-core machine the same run would take about six
 hours. The missed budgets are listed in signoff/pending as cpu_budget.
 
-The CI run of f728891, with OTA A redrawn and the 8-cycle lead-ins, took
-89.4 minutes and 680 CPU-minutes on 8 cores (`/usr/bin/time bash
-.ci/run` on a clean clone) and ended SIGNOFF PASS on every
-configuration. From the times of its run folders, the 15 transfer runs
-took about 346 CPU-minutes and the six calibration runs about 211. The
-whole run is still 2.8 times the 240 CPU-minute budget, and on a 2-core
-machine it would take about 5.7 hours.
+The CI run of 4a4c082, with OTA A redrawn and the 8-cycle lead-ins, took
+80.8 minutes and 617 CPU-minutes on 8 cores (`/usr/bin/time bash
+.ci/run` on a clean clone, nothing else running) and ended SIGNOFF PASS
+on every configuration. From the times of its run folders, the 15
+transfer runs took about 316 CPU-minutes and the six calibration runs
+about 205. An earlier CI run of the same circuits and benches, on a
+commit that never landed, took 89.4 minutes and 680 CPU-minutes on 8
+cores, so the time of a whole run varied by about 10 % between runs. The
+whole run is still 2.6 times the 240 CPU-minute budget, and on a 2-core
+machine it would take about 5.1 hours.
 
 The transfer and calibration decks start from an operating point with
 the supplies up, and their lead-ins were 32 cycles, sized from the
