@@ -12,6 +12,17 @@ RST_N = "v(rst_n)"
 CODE  = ["v(code3)", "v(code2)", "v(code1)", "v(code0)"]
 
 
+def figures(bits, vref=1.0):
+    """Untrimmed offset (signed) and residual (a magnitude) in mV, the
+    sinc2 means of the bench's windows, from bits counted from the
+    modulator's reset. The transistor post and the model's records both
+    read them here."""
+    bits = np.asarray(bits)
+    untrimmed = post.window(bits, CALIBRATION_LEAD_IN, UNTRIMMED, "the untrimmed window")
+    readout = post.window(bits, READOUT_START, READOUT, "the read-out window")
+    return sinc2_mean(untrimmed) * vref * 1e3, abs(sinc2_mean(readout)) * vref * 1e3
+
+
 def measure(arguments):
     columns = post.load_run(arguments.dir)
     vddl = post.supply(columns, arguments.vddl)
@@ -29,11 +40,9 @@ def measure(arguments):
     edges = edges[edges >= release]
     bits = sample_bits(time, columns[post.CLK], columns[post.DOUT], vddl, start_time=release)
 
-    untrimmed = post.window(bits, CALIBRATION_LEAD_IN, UNTRIMMED, "the untrimmed window")
-    readout = post.window(bits, READOUT_START, READOUT, "the read-out window")
-
-    post.print_figure("untrimmed_mv", sinc2_mean(untrimmed) * arguments.vref * 1e3)
-    post.print_figure("residual_mv", abs(sinc2_mean(readout)) * arguments.vref * 1e3)
+    untrimmed_mv, residual_mv = figures(bits, arguments.vref)
+    post.print_figure("untrimmed_mv", untrimmed_mv)
+    post.print_figure("residual_mv", residual_mv)
 
     # Final code, when the run saved the code lines
     present = [name for name in CODE if name in columns]

@@ -18,13 +18,12 @@ from concurrent.futures import ThreadPoolExecutor
 from datetime import datetime, timezone
 from pathlib import Path
 
-import numpy as np
-
 if not __package__:
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bridgeadc.bitstream import MeasurementError, sinc2_mean  # noqa: E402
-from bridgeadc.windows import CALIBRATION_CYCLES, CALIBRATION_LEAD_IN, READOUT_START, UNTRIMMED  # noqa: E402
+from bridgeadc.bitstream import MeasurementError  # noqa: E402
+from bridgeadc.calibration import figures as calibration_figures  # noqa: E402
+from bridgeadc.windows import CALIBRATION_CYCLES  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SEED   = re.compile(r"^\.options?\b.*\bseed\s*=\s*(\d+)", re.IGNORECASE | re.MULTILINE)
@@ -478,17 +477,6 @@ def offsets(step):
     if count < 1 or abs(count * step - 0.4) > 1e-9:
         raise MeasurementError(f"offset step {step} V does not divide 0.4 V")
     return [round(index * step, 6) for index in range(-count, count + 1)]
-
-
-def calibration_figures(bits, vref=1.0):
-    """Untrimmed offset and residual in mV from the bits of a calibration
-    run, read in the transistor bench's windows."""
-    bits = np.asarray(bits)
-    if bits.size < CALIBRATION_CYCLES:
-        raise MeasurementError(f"{bits.size} bits, the read-out ends at {CALIBRATION_CYCLES}")
-    untrimmed = sinc2_mean(bits[CALIBRATION_LEAD_IN:CALIBRATION_LEAD_IN + UNTRIMMED]) * vref * 1e3
-    residual = abs(sinc2_mean(bits[READOUT_START:CALIBRATION_CYCLES])) * vref * 1e3
-    return untrimmed, residual
 
 
 def peak_figures(model, modulator, results, code, measure):
